@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/modulator.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := doc/records
 
 .PHONY: typ corners mismatch check test signoff ron plainswitch sndr decim layout lvs pex
@@ -28,13 +29,23 @@ ron:
 	echo "# make ron: benches/switch_ron.sp, ss, 1.62 V, -40 C; largest on-resistance of each gate in kOhm" > $(RECORDS)/switch_ron.txt
 	cd benches && ngspice -b switch_ron.sp | grep "= " | tee -a ../$(RECORDS)/switch_ron.txt
 
-check: test signoff
+# the measurement tests, then every configuration whole; fails on a failed test or SIGNOFF FAIL
+check:
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "=== signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 plainswitch:
 	@echo "plainswitch: the undummied switch variant of the linearity bench is not built yet" >&2; exit 1

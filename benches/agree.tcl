@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Whole modulator from reset at three DC inputs, 256 cycles each, through the signed-off netlist
+# Whole modulator from reset at the DC input in $SIGNOFF_DC, 256 cycles, through the signed-off netlist
 
 set root [pwd]
 set folder $::env(SIGNOFF_DIR)
@@ -40,27 +40,30 @@ proc deck {u} {
         ".end"] "\n"]
 }
 
-foreach u {-0.5 0 0.5} {
-    set run [file join $folder "dc_$u"]
-    file mkdir $run
-    set handle [open [file join $run deck.sp] w]
-    puts $handle [deck $u]
-    close $handle
-
-    cd $run
-    if {[catch {exec ngspice -b deck.sp > run.log 2>@1} message]} {
-        puts stderr "agree: ngspice failed at $u FS: $message"
-        exit 1
-    }
-    set handle [open run.log]
-    set log [read $handle]
-    close $handle
-    if {[regexp -line {^(Error|ERROR)\y.*|simulation\(s\) aborted|Timestep too small} $log problem]} {
-        puts stderr "agree: ngspice at $u FS: $problem"
-        exit 1
-    }
-
-    cd $root
-    puts "input_fs = $u"
-    puts [exec python3 -m measure.dc --wave [file join $run dout.txt] --input $u]
+if {![info exists ::env(SIGNOFF_DC)] || ![string is double -strict $::env(SIGNOFF_DC)]} {
+    puts stderr "agree: SIGNOFF_DC must hold one DC input in FS"
+    exit 1
 }
+set u $::env(SIGNOFF_DC)
+set run [file join $folder "dc_$u"]
+file mkdir $run
+set handle [open [file join $run deck.sp] w]
+puts $handle [deck $u]
+close $handle
+
+cd $run
+if {[catch {exec ngspice -b deck.sp > run.log 2>@1} message]} {
+    puts stderr "agree: ngspice failed at $u FS: $message"
+    exit 1
+}
+set handle [open run.log]
+set log [read $handle]
+close $handle
+if {[regexp -line {^(Error|ERROR)\y.*|simulation\(s\) aborted|Timestep too small} $log problem]} {
+    puts stderr "agree: ngspice at $u FS: $problem"
+    exit 1
+}
+
+cd $root
+puts "input_fs = $u"
+puts [exec python3 -m measure.dc --wave [file join $run dout.txt] --input $u]

@@ -33,7 +33,8 @@ izc 0 cmgate dc 0 ac 0
 * the twentieth cycle. Plain holds would leave the DC loop open, so the output of an OTA with 70 dB of
 * gain would rail on microvolts of offset: each hold is a slow servo through a huge resistor, which
 * closes the loop at DC only. The holds are 1 GOhm, not 1 TOhm, because the junction leakage of the
-* switches on these nodes reaches 1 pA at 85 C.
+* switches on these nodes reaches 1 pA at 85 C. The CMFB hold centres the output common mode on
+* vocm, so the held output common mode only checks the hold, and the clocked one is the figure.
 vhcm holdcm 0 0
 vhc holdcmfb 0 0
 ehp holdp 0 vol='v(holdcm) + 0.5*(v(lp)-v(ln))'
@@ -52,7 +53,11 @@ let sp = v(sump)[last]
 let sn = v(sumn)[last]
 let sc = v(cmfb)[last]
 let clocked_icm = (sp + sn) / 2
+let clocked_ocm = (v(lp)[last] + v(ln)[last]) / 2
+let clocked_ocm_error = (clocked_ocm - v(vocm)[last]) * 1000
 echo "clocked_input_cm_v = $&clocked_icm"
+echo "clocked_output_cm_v = $&clocked_ocm"
+echo "clocked_output_cm_error_mv = $&clocked_ocm_error"
 let scm = (sp + sn) / 2
 alter vhcm dc = $&scm
 alter vhc dc = $&sc
@@ -61,7 +66,7 @@ let held_icm = (v(sump) + v(sumn)) / 2
 let out_cm = (v(op) + v(on)) / 2
 let tail_margin = (v(vdd) - v(xota.tail) - @m.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 echo "input_cm_v = $&held_icm"
-echo "output_cm_v = $&out_cm"
+echo "held_output_cm_v = $&out_cm"
 echo "tail_margin_mv = $&tail_margin"
 
 * differential loop: voltage, then current injection

@@ -21,21 +21,34 @@ cdout dout 0 20f
 
 * device bypass: a third less CPU, and the loop shapes the rare numerical comparator error
 .options method=gear bypass=1
-.tran 5n 50.2u 0 20n uic
-.save v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vicm) v(xdut.xint1.sump) v(xdut.xint1.sumn)
+.tran 5n 54.2u 0 20n uic
+.save v(xdut.rsts) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vicm) v(xdut.xint1.sump) v(xdut.xint1.sumn)
 
 .control
 run
 
-* input common mode of OTA1 against vicm near the end of the reset, one cycle averaged
+* OTA1 input common mode against vicm at the end of each of the first eight phase 2 after the
+* synchronised reset falls, where the pair must already sit at its operating point
 let period = 976.5625e-9
-let first = 10e-6 + 30 * period
-let last = 10e-6 + 31 * period
-meas tran sump_reset avg v(xdut.xint1.sump) from=$&first to=$&last
-meas tran sumn_reset avg v(xdut.xint1.sumn) from=$&first to=$&last
-meas tran vicm_reset avg v(xdut.vicm) from=$&first to=$&last
-let reset_icm_error = abs((sump_reset + sumn_reset) / 2 - vicm_reset) * 1000
-echo "reset_icm_error_mv = $&reset_icm_error"
+meas tran supply_on find v(vdd) at=20e-6
+let half = supply_on / 2
+meas tran release when v(xdut.rsts)=$&half fall=last
+let last_moment = release + 8 * period - 20e-9
+meas tran last_phase find v(vdd) at=$&last_moment
+let worst_icm = 0 * last_phase
+let k = 1
+while k <= 8
+  let moment = release + k * period - 20e-9
+  meas tran sump_end find v(xdut.xint1.sump) at=$&moment
+  meas tran sumn_end find v(xdut.xint1.sumn) at=$&moment
+  meas tran vicm_end find v(xdut.vicm) at=$&moment
+  let icm_error = abs((sump_end + sumn_end) / 2 - vicm_end) * 1000
+  if icm_error > worst_icm
+    let worst_icm = icm_error
+  end
+  let k = k + 1
+end
+echo "release_icm_error_mv = $&worst_icm"
 
 * output common mode of both OTAs against VDD/2 at the end of the phase 2 that ends 40 us after the
 * ramp; within a cycle the common mode moves with each integration
