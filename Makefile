@@ -6,7 +6,7 @@ CONFIG := signoff/modulator.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := doc/records
 
-.PHONY: typ corners mismatch check test signoff ron plainswitch sndr decim layout lvs pex
+.PHONY: typ corners crossed mismatch check test signoff ron plainswitch sndr decim layout lvs pex
 
 # whole modulator at typical: the 2 kHz tone through the transistors
 typ:
@@ -18,6 +18,18 @@ corners:
 	mkdir -p $(RECORDS)
 	echo "# make corners: benches/settling.sp, ss_hot, ibias 10 % low" > $(RECORDS)/settling_low_bias.txt
 	$(SIGNOFF) sim $(CONFIG) settling --corner ss_hot --at ibias_scale=0.9 | tee -a $(RECORDS)/settling_low_bias.txt
+
+# each block's short benches once at the crossed corners of benches/crossed.toml; one bench a worker,
+# since runs of one bench share a build folder
+CROSSED_CORNERS := ff_hot_low ss_cold_high fs_hot fs_cold sf_hot sf_cold ss_hot_rc_low ff_cold_rc_high
+CROSSED_BENCHES := loop1 loop2 settling comparator clkgen resonator startup
+crossed:
+	mkdir -p $(RECORDS) build/crossed
+	echo $(CROSSED_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c \
+		'for corner in $(CROSSED_CORNERS); do $(SIGNOFF) sim benches/crossed.toml BENCH --corner $$corner; done > build/crossed/BENCH.txt 2>&1'
+	echo "# make crossed: signoff sim benches/crossed.toml BENCH --corner CORNER for the benches $(CROSSED_BENCHES)" > $(RECORDS)/crossed_corners.txt
+	echo "# at the corners $(CROSSED_CORNERS), schematic" >> $(RECORDS)/crossed_corners.txt
+	for bench in $(CROSSED_BENCHES); do grep -v '^Not a sign-off' build/crossed/$$bench.txt; done >> $(RECORDS)/crossed_corners.txt
 
 mismatch:
 	mkdir -p $(RECORDS)

@@ -2,6 +2,7 @@
 # Whole modulator from reset at the DC input in $SIGNOFF_DC, 256 cycles, through the signed-off netlist
 
 set root [pwd]
+source [file join $root benches simulate.tcl]
 set folder $::env(SIGNOFF_DIR)
 set period 976.5625e-9
 set reset_cycles 32
@@ -46,24 +47,7 @@ if {![info exists ::env(SIGNOFF_DC)] || ![string is double -strict $::env(SIGNOF
 }
 set u $::env(SIGNOFF_DC)
 set run [file join $folder "dc_$u"]
-file mkdir $run
-set handle [open [file join $run deck.sp] w]
-puts $handle [deck $u]
-close $handle
+simulate $run deck [deck $u] agree
 
-cd $run
-if {[catch {exec ngspice -b deck.sp > run.log 2>@1} message]} {
-    puts stderr "agree: ngspice failed at $u FS: $message"
-    exit 1
-}
-set handle [open run.log]
-set log [read $handle]
-close $handle
-if {[regexp -line {^(Error|ERROR)\y.*|simulation\(s\) aborted|Timestep too small} $log problem]} {
-    puts stderr "agree: ngspice at $u FS: $problem"
-    exit 1
-}
-
-cd $root
 puts "input_fs = $u"
 puts [exec python3 -m measure.dc --wave [file join $run dout.txt] --input $u]

@@ -125,3 +125,21 @@ def fit_sine(samples, centres, frequency, rate, start_phase=0.0):
     weights, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     residual = samples - basis @ weights
     return float(weights[0]), float(weights[1]), float(weights[2]), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def fit_harmonics(samples, centres, frequency, rate, start_phase=0.0, order=3):
+    """Least-squares fit of an offset and the first `order` harmonics at a known frequency.
+
+    Returns the offset and, for each harmonic k = 1 .. order, its in-phase and quadrature amplitude
+    against sin(k (2 pi f t + start_phase)), as a list of pairs.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if order < 1 or samples.size < 2 * order + 3 or samples.size != len(centres):
+        raise MeasureError(f"a fit of {order} harmonics needs at least {2 * order + 3} samples with their times, "
+                           f"got {samples.size}")
+    angle = 2 * math.pi * frequency * np.asarray(centres, dtype=float) / rate + start_phase
+    columns = [np.ones_like(angle)]
+    for k in range(1, order + 1):
+        columns += [np.sin(k * angle), np.cos(k * angle)]
+    weights, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return float(weights[0]), [(float(weights[2 * k - 1]), float(weights[2 * k])) for k in range(1, order + 1)]

@@ -6,8 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.bitstream import MeasureError, read_waveform, release_time
-from measure.dc import phase_ends
+from measure.bitstream import MeasureError, read_waveform
 
 
 def straight_line_error(inputs, steps):
@@ -24,28 +23,37 @@ def straight_line_error(inputs, steps):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--wave", default="x1.txt", help="wrdata file of the differential x1 and the synchronised reset")
-    parser.add_argument("--levels", required=True, help="comma-separated differential inputs in V, two cycles each")
-    parser.add_argument("--skip", type=int, default=2, help="cycles after the release before the first input")
+    parser.add_argument("--wave", default="x1.txt", help="wrdata file of x1p and x1n")
+    parser.add_argument("--levels", required=True, help="comma-separated differential inputs in V, one a cycle")
+    parser.add_argument("--integrate", required=True,
+                        help="comma-separated cycles, counted from time zero, in which each input is integrated")
     parser.add_argument("--clock", type=float, default=1.024e6)
-    parser.add_argument("--vdd", type=float, default=None, help="logic high; default $SIGNOFF_VDD")
     options = parser.parse_args(arguments)
 
-    high = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     levels = np.array([float(level) for level in options.levels.split(",")])
+    cycles = np.array([int(cycle) for cycle in options.integrate.split(",")])
+    if cycles.size != levels.size:
+        raise MeasureError(f"{levels.size} inputs need as many integrating cycles, not {cycles.size}")
     time, columns = read_waveform(os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.wave))
     if len(columns) != 2:
-        raise MeasureError(f"{options.wave} must hold x1 and the synchronised reset")
-    x1, rsts = columns
+        raise MeasureError(f"{options.wave} must hold x1p and x1n")
+    x1 = columns[0] - columns[1]
+    common = (columns[0] + columns[1]) / 2
 
-    # x1 at the end of phase 2 one cycle after the release, then after every second cycle; the two
-    # cycles after the release hold the kick of the reset switches
+    # each step runs from the end of phase 1 to the end of phase 2 of its cycle, 2 % of a period early
     period = 1.0 / options.clock
-    release = release_time(time, rsts, high, period)
-    ends = phase_ends(time, x1, release + options.skip * period - period, period, 2 * levels.size + 1)[::2]
-    slope, _, worst = straight_line_error(levels, np.diff(ends))
+    before = (cycles + 0.48) * period
+    after = (cycles + 0.98) * period
+    if after[-1] > time[-1]:
+        raise MeasureError("the run ends before the last integration does")
+    steps = np.interp(after, time, x1) - np.interp(before, time, x1)
+    slope, _, worst = straight_line_error(levels, steps)
     print(f"inl_uv = {worst * 1e6:.6g}")
-    print(f"step_gain = {slope / 2:.6g}")
+    print(f"step_gain = {slope:.6g}")
+
+    # a fixture still settling from its start would read as curvature, since the inputs rise in time
+    drift = np.interp(after[-1], time, common) - np.interp(after[0], time, common)
+    print(f"common_mode_drift_mv = {drift * 1e3:.6g}")
 
 
 if __name__ == "__main__":

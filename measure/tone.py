@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from measure.bitstream import MeasureError, fit_sine, read_waveform, release_time, sample_bits, sinc3, sinc3_gain
+from measure.bitstream import MeasureError, fit_harmonics, fit_sine, read_waveform, release_time, sample_bits, sinc3, sinc3_gain
 
 
 def main(arguments=None):
@@ -17,6 +17,7 @@ def main(arguments=None):
     parser.add_argument("--frequency", type=float, required=True, help="input sine, Hz")
     parser.add_argument("--amplitude", type=float, required=True, help="input sine, FS")
     parser.add_argument("--ratio", type=int, default=32)
+    parser.add_argument("--skip", type=int, default=3, help="first sinc3 outputs left out of the late residual")
     parser.add_argument("--vdd", type=float, default=None, help="logic high; default $SIGNOFF_VDD")
     options = parser.parse_args(arguments)
 
@@ -41,6 +42,18 @@ def main(arguments=None):
     print(f"quadrature_fs = {quadrature / droop:.6g}")
     print(f"offset_mv = {offset * 1000:.6g}")
     print(f"gain_error_pct = {100 * (in_phase / droop / options.amplitude - 1):.6g}")
+
+    # the same fit without the first outputs, whose windows hold the start of the loop after the release
+    _, _, _, late = fit_sine(outputs[options.skip:], centres[options.skip:], options.frequency, options.clock, phase)
+    print(f"residual_late_mv = {late * 1000:.6g}")
+
+    # offset and harmonics, each corrected for the sinc3 droop at its frequency
+    dc, harmonics = fit_harmonics(outputs, centres, options.frequency, options.clock, phase)
+    print(f"dc_mv = {dc * 1000:.6g}")
+    print(f"dc_abs_mv = {abs(dc) * 1000:.6g}")
+    for k, (sine, cosine) in enumerate(harmonics[1:], start=2):
+        gain = sinc3_gain(k * options.frequency, options.clock, options.ratio)
+        print(f"hd{k}_mv = {math.hypot(sine, cosine) / gain * 1000:.6g}")
 
 
 if __name__ == "__main__":

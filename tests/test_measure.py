@@ -15,8 +15,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from idealloop import logic_wave, modulate
 from measure import dc, linearity, tone
-from measure.bitstream import (MeasureError, bit_mean, fit_sine, read_waveform, release_time, sample_bits,
-                               sinc3, sinc3_gain)
+from measure.bitstream import (MeasureError, bit_mean, fit_harmonics, fit_sine, read_waveform, release_time,
+                               sample_bits, sinc3, sinc3_gain)
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 PERIOD = 1 / 1.024e6
@@ -82,6 +82,25 @@ class SineFit(unittest.TestCase):
     def test_too_few(self):
         with self.assertRaises(MeasureError):
             fit_sine([0.1, 0.2, 0.3], [0, 1, 2], 2e3, 1.024e6)
+
+
+class Harmonics(unittest.TestCase):
+    def test_known_harmonics(self):
+        centres = np.arange(0, 640, 32) + 47.5
+        angle = 2 * math.pi * 2e3 * centres / 1.024e6 + 0.4
+        samples = 0.01 + 0.5 * np.sin(angle) + 0.002 * np.sin(2 * angle + 0.3) - 0.001 * np.cos(3 * angle)
+        offset, harmonics = fit_harmonics(samples, centres, 2e3, 1.024e6, 0.4)
+        self.assertAlmostEqual(offset, 0.01, places=9)
+        self.assertAlmostEqual(harmonics[0][0], 0.5, places=9)
+        self.assertAlmostEqual(harmonics[1][0], 0.002 * math.cos(0.3), places=9)
+        self.assertAlmostEqual(harmonics[1][1], 0.002 * math.sin(0.3), places=9)
+        self.assertAlmostEqual(harmonics[2][1], -0.001, places=9)
+
+    def test_too_few(self):
+        with self.assertRaises(MeasureError):
+            fit_harmonics(np.zeros(8), np.arange(8), 2e3, 1.024e6)
+        with self.assertRaises(MeasureError):
+            fit_harmonics(np.zeros(20), np.arange(19), 2e3, 1.024e6)
 
 
 class Sampling(unittest.TestCase):
@@ -157,10 +176,10 @@ class Files(unittest.TestCase):
 
 
 class Tone(unittest.TestCase):
-    def run_tone(self, amplitude, cycles=640, frequency=2e3):
+    def run_tone(self, amplitude, cycles=640, frequency=2e3, bend=lambda u: u):
         start = 9 * PERIOD
         indices = np.arange(cycles)
-        bits = modulate(amplitude * np.sin(2 * math.pi * frequency * (indices * PERIOD + PERIOD)))
+        bits = modulate(bend(amplitude * np.sin(2 * math.pi * frequency * (indices * PERIOD + PERIOD))))
         time, value = logic_wave(bits, PERIOD, 1.8)
         time = np.concatenate([[0.0], time + start])
         value = np.concatenate([[value[0]], value])
@@ -182,6 +201,26 @@ class Tone(unittest.TestCase):
         self.assertLess(figures["residual_mv"], 2.0)
         self.assertAlmostEqual(figures["amplitude_fs"], 0.5, delta=0.01)
         self.assertAlmostEqual(figures["gain_error_pct"], 0.0, delta=2.0)
+
+    def test_ideal_loop_is_clean(self):
+        figures = self.run_tone(0.5)
+        self.assertLess(abs(figures["dc_mv"]), 0.1)
+        self.assertLess(figures["hd2_mv"], 0.2)
+        self.assertLess(figures["hd3_mv"], 0.3)
+        self.assertLess(figures["residual_late_mv"], 1.0)
+
+    def test_offset_and_square_law(self):
+        # u + 0.04 u^2 at 0.5 FS: 5 mV of DC and 5 mV of second harmonic, on top of a 3 mV offset
+        figures = self.run_tone(0.5, bend=lambda u: u + 0.003 + 0.04 * u ** 2)
+        self.assertAlmostEqual(figures["dc_mv"], 8.0, delta=0.5)
+        self.assertAlmostEqual(figures["hd2_mv"], 5.0, delta=0.5)
+        self.assertLess(figures["hd3_mv"], 0.3)
+
+    def test_cube_law(self):
+        # u - 0.08 u^3 at 0.5 FS: a third harmonic of 0.08 * 0.125 / 4 = 2.5 mV
+        figures = self.run_tone(0.5, bend=lambda u: u - 0.08 * u ** 3)
+        self.assertAlmostEqual(figures["hd3_mv"], 2.5, delta=0.3)
+        self.assertLess(figures["hd2_mv"], 0.3)
 
     def test_quarter_and_inverted(self):
         self.assertAlmostEqual(self.run_tone(0.25)["amplitude_fs"], 0.25, delta=0.01)
@@ -251,22 +290,32 @@ class StraightLine(unittest.TestCase):
             linearity.straight_line_error([0.1, 0.2], [1, 2])
 
     def test_from_waveform(self):
-        release = 5 * PERIOD
-        time = np.arange(0, (5 + 21) * PERIOD, PERIOD / 200)
-        block = np.floor((time - release - 2 * PERIOD) / (2 * PERIOD)).astype(int)
-        # a kick of the reset switches in the two cycles after the release, which must not count
-        x1 = np.where((time > release) & (block < 0), 0.0127, 0.0)
-        total = 0.0127
-        for b, u in enumerate(self.levels):
-            total += 0.4 * u + (30e-6 * 0.4 if b == 3 else 0.0)
-            x1[block == b] = total
-        x1[block >= self.levels.size] = total
-        rsts = np.where(time < release + 2e-9, 1.8, 0.0)
+        # one integration a cycle in cycles 3, 5, ...; x1 is cleared and kicked by the reset in between
+        levels = np.sort(self.levels)
+        cycles = 3 + 2 * np.arange(levels.size)
+        time = np.arange(0, (cycles[-1] + 1) * PERIOD, PERIOD / 200)
+        x1 = np.full_like(time, 0.0)
+        for cycle, u in zip(cycles, levels):
+            inside = (time >= cycle * PERIOD) & (time < (cycle + 1) * PERIOD)
+            kick = 0.0127
+            step = 0.2 * (u - 1.0) + (0.2 * 30e-6 if u == 0.4 else 0.0)
+            x1[inside] = np.where(time[inside] < (cycle + 0.5) * PERIOD, kick, kick + step)
+        arguments = ["--levels=" + ",".join(map(str, levels)), "--integrate", ",".join(map(str, cycles))]
         with tempfile.TemporaryDirectory() as folder:
-            write_columns(folder, "x1.txt", time, x1, time, rsts)
-            figures = run_main(linearity, ["--levels", ",".join(map(str, self.levels)), "--vdd", "1.8"], folder)
-        self.assertAlmostEqual(figures["step_gain"], 0.2, delta=1e-4)
-        self.assertAlmostEqual(figures["inl_uv"], 30 * (1 - 1 / 9), delta=6)
+            # a common mode that settles by 3 mV over the run, which the differential must not see
+            common = 0.9 + 0.003 * time / time[-1]
+            write_columns(folder, "x1.txt", time, common + x1 / 2, time, common - x1 / 2)
+            figures = run_main(linearity, arguments, folder)
+            self.assertAlmostEqual(figures["step_gain"], 0.2, delta=1e-4)
+            self.assertAlmostEqual(figures["inl_uv"], 30 * (1 - 1 / 9 - 0.16 / 2.4), delta=2)
+            self.assertAlmostEqual(figures["common_mode_drift_mv"], 3 * (cycles[-1] - cycles[0]) / (cycles[-1] + 1),
+                                   delta=0.05)
+
+            # a count of cycles that does not match the inputs, or a wave that ends early, must fail
+            with self.assertRaises(MeasureError):
+                run_main(linearity, [arguments[0], "--integrate", "3,5,7"], folder)
+            with self.assertRaises(MeasureError):
+                run_main(linearity, arguments[:2] + [",".join(map(str, cycles + 2))], folder)
 
 
 class DcRun(unittest.TestCase):

@@ -1,0 +1,143 @@
+#!/usr/bin/env tclsh
+# First integrator at nine DC inputs, each integrated alone after a reset cycle, with bench phase
+# sources that repeat the edges of bm_clkgen measured at the same corner
+
+set root [pwd]
+source [file join $root benches simulate.tcl]
+set folder $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+set period 976.5625e-9
+set levels {-0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8}
+set settle 6
+
+# planned tolerance; make corners reruns it ten times tighter
+set reltol 1e-6
+foreach name {SIGNOFF_RELTOL SIGNOFF_reltol} {
+    if {[info exists ::env($name)]} { set reltol $::env($name) }
+}
+if {![string is double -strict $reltol] || $reltol <= 0} {
+    puts stderr "linearity: reltol must be a positive number, not '$reltol'"
+    exit 1
+}
+
+set lines {phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb dacp dacpb dacn dacnb rsts rstsb}
+
+proc figures {module arguments} {
+    global root
+    cd $root
+    if {[catch {exec python3 -m measure.$module {*}$arguments} output]} {
+        puts stderr "linearity: $output"
+        exit 1
+    }
+    puts $output
+}
+
+set common [list \
+    ".include $::env(SIGNOFF_HEADER)" \
+    ".include $::env(SIGNOFF_NETLIST)" \
+    ".include $root/spice/bm_integ1.spice" \
+    ".include $root/spice/bm_integ2.spice" \
+    ".include $root/benches/sources.spice" \
+    "vdd vdd 0 $vdd" \
+    "xref refp refn bench_reference" \
+    "xibias vdd ibias bench_ibias" \
+    "vx2p x2p 0 0.9" \
+    "vx2n x2n 0 0.9"]
+
+# the settled state: the stage 1 fixture with the DAC code at 1 and rst high, run until the SC
+# common-mode loops have settled. Their nodes have no DC path in phase 2, so the operating point of the
+# fixture below starts from these values instead of from leakage.
+set held {xs.xint1.cmfb xint1.cmfb xs.xint2.cmfb xint2.cmfb x1p x1p x1n x1n xs.loadp loadp xs.loadn loadn}
+set fixture [list \
+    ".include $root/benches/stage1.spice" \
+    "vsp sourcep 0 0.9" \
+    "vsn sourcen 0 0.9" \
+    "xinput sourcep sourcen inp inn bench_input" \
+    "xclock clk bench_clock high=$vdd" \
+    "vcode dout 0 $vdd" \
+    "xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1"]
+set report {}
+set index 0
+foreach {node name} $held {
+    incr index
+    lappend report "meas tran held$index find v($node) at=[expr {26 * $period - 20e-9}]" "echo \"held $name \$&held$index\""
+}
+simulate $folder settled [join [concat [list "balancedmodulator linearity: settled state of the stage 1 fixture"] \
+    $common $fixture [list \
+    "vrst rst 0 $vdd" \
+    ".tran 5n [expr {26 * $period}] 0 20n" \
+    ".save [join [lmap {node name} $held {string cat v( $node )}]]" \
+    ".control" \
+    "run"] \
+    $report [list \
+    ".endc" \
+    ".end"]] "\n"] linearity
+
+set handle [open [file join $folder settled.log]]
+set log [read $handle]
+close $handle
+set initial {}
+foreach {node name} $held {
+    if {![regexp -line "^held $name (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+        puts stderr "linearity: the settling run gave no value of $name"
+        exit 1
+    }
+    lappend initial "v($name)=$value"
+}
+
+# clock generator edges: the same fixture with rst low from 2.5 to 4.5 cycles, fine steps
+set saved [list v(clk)]
+foreach line $lines { lappend saved v(xs.$line) }
+simulate $folder edges [join [concat [list "balancedmodulator linearity: phase edges of bm_clkgen"] \
+    $common $fixture [list \
+    "vrst rst 0 pwl(0 $vdd [expr {2.5 * $period}] $vdd [expr {2.5 * $period + 1e-9}] 0 [expr {4.5 * $period}] 0 [expr {4.5 * $period + 1e-9}] $vdd)" \
+    ".options reltol=1e-4" \
+    ".tran 0.1n [expr {7 * $period}] 0 0.5n" \
+    ".save [join $saved]" \
+    ".control" \
+    "run" \
+    "wrdata [file join $folder edges.txt] [join $saved]" \
+    ".endc" \
+    ".end"]] "\n"] linearity
+
+# inputs in rising order, each sampled in a reset cycle and then integrated once
+set integrate {}
+set inputp [list 0 0.9]
+set inputn [list 0 0.9]
+set previous 0
+foreach u $levels {
+    set cycle [expr {$settle + 2 * [llength $integrate] + 1}]
+    lappend integrate $cycle
+    set change [expr {($cycle - 1.25) * $period}]
+    lappend inputp $change [expr {0.9 + $previous / 2.0}] [expr {$change + 1e-9}] [expr {0.9 + $u / 2.0}]
+    lappend inputn $change [expr {0.9 - $previous / 2.0}] [expr {$change + 1e-9}] [expr {0.9 - $u / 2.0}]
+    set previous $u
+}
+figures phases [list --wave [file join $folder edges.txt] --lines [join $lines ,] --integrate [join $integrate ,] \
+    --sources [file join $folder phases.spice] --vdd $vdd]
+
+set stop [expr {([lindex $integrate end] + 1) * $period}]
+simulate $folder linearity [join [concat [list "balancedmodulator linearity: first integrator steps at nine DC inputs"] $common [list \
+    ".include [file join $folder phases.spice]" \
+    "vsp sourcep 0 pwl([join $inputp])" \
+    "vsn sourcen 0 pwl([join $inputn])" \
+    "xinput sourcep sourcen inp inn bench_input" \
+    "xbias vdd 0 ibias vicm vocm vbp vbpc vbnc vbn bm_bias" \
+    "xint1 vdd 0 inp inn refp refn vicm vocm vbp vbpc vbnc vbn x1p x1n x2p x2n" \
+    "+ [join $lines] bm_integ1" \
+    "xint2 vdd 0 x1p x1n refp refn vicm vocm vbp vbpc vbnc vbn loadp loadn" \
+    "+ [join $lines] bm_integ2" \
+    "cloadp loadp 0 20f" \
+    "cloadn loadn 0 20f" \
+    ".options reltol=$reltol vntol=[expr {$reltol * 1e-3}] abstol=1e-12 chgtol=[expr {$reltol * 1e-13}]" \
+    ".ic [join $initial]" \
+    ".tran 2n $stop 0 10n" \
+    ".save v(x1p) v(x1n)" \
+    ".control" \
+    "run" \
+    "wrdata [file join $folder x1.txt] v(x1p) v(x1n)" \
+    ".endc" \
+    ".end"]] "\n"] linearity
+
+puts "reltol = $reltol"
+figures linearity [list --wave [file join $folder x1.txt] --levels=[join $levels ,] --integrate [join $integrate ,]]
