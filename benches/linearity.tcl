@@ -129,7 +129,7 @@ simulate $folder linearity [join [concat [list "balancedmodulator linearity: fir
     "+ [join $lines] bm_integ2" \
     "cloadp loadp 0 20f" \
     "cloadn loadn 0 20f" \
-    ".options reltol=$reltol vntol=[expr {$reltol * 1e-3}] abstol=1e-12 chgtol=[expr {$reltol * 1e-13}]" \
+    ".options reltol=$reltol vntol=[expr {$reltol * 1e-3}] abstol=1e-9 chgtol=[expr {$reltol * 1e-13}]" \
     ".ic [join $initial]" \
     ".tran 2n $stop 0 10n" \
     ".save v(x1p) v(x1n)" \

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from measure.bitstream import MeasureError, bit_mean, read_waveform, release_time, sample_bits
+from measure.comparator import late_changes
 
 
 def phase_ends(time, value, release, period, count):
@@ -39,6 +40,7 @@ def main(arguments=None):
     mean = bit_mean(bits)
     print(f"mean_fs = {mean:.6g}")
     print(f"dc_error = {abs(mean - options.input):.6g}")
+    print(f"late_changes = {late_changes(time, dout, period, release, options.cycles, high)}")
 
     # input common mode of each OTA: one cycle inside the reset, then every phase 2 after it
     for name, (plus, minus) in (("ota1", (sump, sumn)), ("ota2", (sum2p, sum2n))):

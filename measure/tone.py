@@ -5,7 +5,9 @@ import math
 import os
 import sys
 
-from measure.bitstream import MeasureError, fit_harmonics, fit_sine, read_waveform, release_time, sample_bits, sinc3, sinc3_gain
+from measure.bitstream import (MeasureError, fit_harmonics, fit_sine, read_waveform, release_time, sample_bits,
+                               sinc3, sinc3_gain)
+from measure.comparator import late_changes
 
 
 def main(arguments=None):
@@ -42,6 +44,7 @@ def main(arguments=None):
     print(f"quadrature_fs = {quadrature / droop:.6g}")
     print(f"offset_mv = {offset * 1000:.6g}")
     print(f"gain_error_pct = {100 * (in_phase / droop / options.amplitude - 1):.6g}")
+    print(f"late_changes = {late_changes(time, dout, period, start, options.cycles, high)}")
 
     # the same fit without the first outputs, whose windows hold the start of the loop after the release
     _, _, _, late = fit_sine(outputs[options.skip:], centres[options.skip:], options.frequency, options.clock, phase)

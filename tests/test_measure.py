@@ -198,6 +198,7 @@ class Tone(unittest.TestCase):
 
     def test_half_scale(self):
         figures = self.run_tone(0.5)
+        self.assertEqual(figures["late_changes"], 0)
         self.assertLess(figures["residual_mv"], 2.0)
         self.assertAlmostEqual(figures["amplitude_fs"], 0.5, delta=0.01)
         self.assertAlmostEqual(figures["gain_error_pct"], 0.0, delta=2.0)
@@ -319,10 +320,18 @@ class StraightLine(unittest.TestCase):
 
 
 class DcRun(unittest.TestCase):
-    def run_dc(self, u, common=0.45, told=None):
+    def run_dc(self, u, common=0.45, told=None, glitches=()):
         release = 9 * PERIOD
         bits = modulate(np.full(256, u))
         time, value = logic_wave(bits, PERIOD, 1.8)
+        # a short pulse of the other level at each moment in `glitches`, in s after the release
+        for moment in glitches:
+            level = np.interp(moment, time, value)
+            keep = (time < moment) | (time > moment + 1.2e-9)
+            time = np.concatenate([time[keep], moment + np.array([0.0, 0.1e-9, 1.0e-9, 1.1e-9])])
+            value = np.concatenate([value[keep], [level, 1.8 - level, 1.8 - level, level]])
+            order = np.argsort(time, kind="stable")
+            time, value = time[order], value[order]
         time = time + release
         time = np.concatenate([[0.0], time])
         value = np.concatenate([[0.0], value])
@@ -341,6 +350,12 @@ class DcRun(unittest.TestCase):
                 self.assertAlmostEqual(figures["mean_fs"], u, delta=4 / 256)
                 self.assertLess(figures["dc_error"], 4 / 256)
                 self.assertGreaterEqual(figures["dc_error"], 0.0)
+
+    def test_late_changes(self):
+        self.assertEqual(self.run_dc(0.5)["late_changes"], 0)
+        # one flip in the middle of a cycle and one just after the falling edge count two changes each
+        figures = self.run_dc(0.5, glitches=(10.3 * PERIOD, 20.5 * PERIOD + 1e-9))
+        self.assertEqual(figures["late_changes"], 4)
 
     def test_sign_is_caught(self):
         self.assertAlmostEqual(self.run_dc(0.5, told=-0.5)["dc_error"], 1.0, delta=4 / 256)
