@@ -18,6 +18,8 @@ corners:
 	mkdir -p $(RECORDS)
 	echo "# make corners: benches/settling.sp, ss_hot, ibias 10 % low" > $(RECORDS)/settling_low_bias.txt
 	$(SIGNOFF) sim $(CONFIG) settling --corner ss_hot --at ibias_scale=0.9 | tee -a $(RECORDS)/settling_low_bias.txt
+	echo "# make corners: benches/linearity.tcl at reltol 1e-7, ten times the planned tolerance" > $(RECORDS)/linearity_tolerance.txt
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt,ss_hot,ss_cold,ff_cold --at reltol=1e-7 | tee -a $(RECORDS)/linearity_tolerance.txt
 
 # each block's short benches once at the crossed corners of benches/crossed.toml; one bench a worker,
 # since runs of one bench share a build folder

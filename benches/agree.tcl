@@ -8,6 +8,7 @@ set period 976.5625e-9
 set reset_cycles 32
 set cycles 256
 
+# gear with device bypass, as the other whole-modulator benches and with the same limits (power.sp)
 proc deck {u} {
     global root period reset_cycles cycles
     set half [expr {$u / 2.0}]
@@ -31,7 +32,7 @@ proc deck {u} {
         "vrst rst 0 pwl(0 $::env(SIGNOFF_VDD) $release $::env(SIGNOFF_VDD) [expr {$release + 1e-9}] 0)" \
         "xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator" \
         "cdout dout 0 20f" \
-        ".options method=gear bypass=1" \
+        ".options method=gear bypass=1 klu" \
         ".tran 5n $stop 0 20n" \
         ".save v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n)" \
         ".control" \

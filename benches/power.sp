@@ -18,8 +18,10 @@ vrst rst 0 pwl(0 {vdd} {14.5*period} {vdd} {14.5*period+1n} 0)
 xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator
 cdout dout 0 20f
 
-* device bypass: a third less CPU, and the loop shapes the rare numerical comparator error
-.options method=gear bypass=1
+* gear with device bypass, about 2.3 s of CPU a clock cycle at tt. It does not follow the
+* comparator's decisions on x2 below a few millivolts; the latch step control of the comparator
+* bench does, at 5.7 s a cycle, which the whole-modulator runs cannot afford in CI (design notes).
+.options method=gear bypass=1 klu
 .tran 5n {48*period} 0 20n
 .save i(vdd)
 .meas tran supply_current avg i(vdd) from={16*period} to={48*period}

@@ -19,8 +19,10 @@ vrst rst 0 pwl(0 0 {ramp} {vdd} {ramp+32*period} {vdd} {ramp+32*period+1n} 0)
 xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator
 cdout dout 0 20f
 
-* device bypass: a third less CPU, and the loop shapes the rare numerical comparator error
-.options method=gear bypass=1
+* gear with device bypass, about 2.3 s of CPU a clock cycle at tt. It does not follow the
+* comparator's decisions on x2 below a few millivolts; the latch step control of the comparator
+* bench does, at 5.7 s a cycle, which the whole-modulator runs cannot afford in CI (design notes).
+.options method=gear bypass=1 klu
 .tran 5n 54.2u 0 20n uic
 .save v(xdut.rsts) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vicm) v(xdut.xint1.sump) v(xdut.xint1.sumn)
 

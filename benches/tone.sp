@@ -20,9 +20,10 @@ xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator
 cdout dout 0 20f
 
 * 32 cycles of reset, the minimum from power-up, then 640 cycles and margin for the synchroniser
-* No device bypass here: with it the StrongARM latch can sit balanced until its reset and then
-* flip dout at the start of phase 2, after the decimator's sample and before the DAC uses it.
-.options method=gear
+* gear with device bypass, about 2.3 s of CPU a clock cycle at tt. It does not follow the
+* comparator's decisions on x2 below a few millivolts; the latch step control of the comparator
+* bench does, at 5.7 s a cycle, which the whole-modulator runs cannot afford in CI (design notes).
+.options method=gear bypass=1 klu
 .tran 5n 660.15625u 0 20n
 .save v(dout) v(xdut.rsts)
 .control

@@ -125,3 +125,54 @@ The DAC then uses the bit that the decimator samples, whatever ``dout`` does in 
 residual is 1.91 mVrms at tt (tone, after the change). The flip itself in ``bm_comp`` is still
 unexplained, and ``dout`` can still change in phase 2, which a decimator that samples later than
 the falling edge would see.
+
+Comparator decisions in the whole-modulator runs
+------------------------------------------------
+
+The whole-modulator decks ran ``method=gear`` with device bypass and steps near 1 ns through the
+comparator's decision. A tone run at tt with the comparator nodes saved showed 8 of 179 decisions
+against the sign of x2 with gear and bypass, at |x2| of 4 to 11 mV, and 20 to 23 of 179 with
+``method=trap xmu=0.3`` with or without bypass, one of them at 161 mV, where the latch started the
+right way and then flipped. With bypass the StrongARM also sat balanced (fallp and falln both at
+0.87 V) through a whole phase 1 with 23 mV across its inputs. The cause is numerical: the latch
+regenerates with a time constant of some tens of picoseconds, and a step many times longer damps
+that unstable mode (gear) or flips its sign from step to step (trap), while the local error estimate
+sees nothing until the imbalance is large. The decks now resolve each rising edge of the comparator
+clock with short steps and run without device bypass in the comparator bench, which holds every
+decision against a fine-step reference at every corner. That setting costs 5.7 s of CPU a clock cycle
+in the whole modulator (power bench, tt), against 2.3 s for gear with bypass and the KLU solver, so a
+tone run would take about an hour and the twelve DC runs about 330 CPU-minutes. The whole-modulator
+benches in CI therefore still run gear with bypass, print their late dout changes, and carry the
+error of the small decisions; this stays open.
+
+The 10 mV offset and the -46 dBc second harmonic of the first tone run (1.91 mVrms residual) came
+mostly from these decisions. With trapezoidal integration the same run gave 0.98 mV of offset and
+0.69 mV of second harmonic, still with wrong decisions, so neither figure was trusted.
+
+Linearity fixture
+-----------------
+
+The nonlinearity bench took its nine inputs in alternating sign, so an odd error alternated from
+input to input and looked like noise. With the inputs in rising order the first fixture read
+46.7 uV at tt, but its common mode was still settling from an operating point with the OTA outputs
+near 0.04 V (the CMFB nodes have no DC path in phase 2), about 25 cycles long, and a drift in time
+reads as curvature when the inputs rise in time. The bench now starts from the settled values of
+those nodes, taken from a clocked run of the same fixture, and prints the common-mode drift over the
+nine inputs (0.2 mV). Nine integrations at zero input then repeat within 0.1 uV of x1, so the figure
+is the circuit's.
+
+Its phase lines are sources that copy the edges of ``bm_clkgen`` at the same corner, measured in a
+short run of the stage 1 fixture. Measured with 1 ns steps the edges came out 1 ns long and the
+figure 33.7 uV, and with the real 0.1 to 0.25 ns edges 40.0 uV, so the edge run uses fine steps.
+
+Dummies switched in the wrong order
+-----------------------------------
+
+In the first clock generator each complementary pair was one inverter apart, 141 to 245 ps of skew
+(clkgen bench), so half of the dummies formed their channels before their main device opened and
+took their charge from the source. Each pair now comes from one node through an inverter and a pass
+gate of equal delay, with its own final stages, and the worst skew is 5.9 to 9.7 ps. The sampled-
+charge nonlinearity fell from 40.0 to 2.3 uV at tt and from 80.3 to 23.4 uV at ss_cold (linearity
+bench, schematic, reltol 1e-6). Two smaller failures on the way: a pass gate straight after a NAND
+passed its slow edge while the inverter squared it up (30 to 47 ps), fixed with an inverter after
+each NAND, and phi2 also drives gates inside the generator, which needed a larger final stage.

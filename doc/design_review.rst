@@ -117,3 +117,95 @@ C3.
      - ``startup`` prints the OTA1 input common mode against ``vicm`` with ``rst`` high (row
        ``reset_input_cm``), ``agree`` prints both OTAs' input common mode during reset and after
        release.
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was read again, cell by cell and bench by bench, with short runs. Each case
+below failed, or could fail, as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With ``method=gear`` and steps near 1 ns the StrongARM regeneration is damped numerically:
+       below about 1 mV the latch sat balanced through phase 1 and resolved by a race after the
+       falling clk edge, and whole-modulator runs decided some cycles against the sign of x2.
+     - serious
+     - The comparator bench resolves each rising edge of the comparator clock with short steps
+       (a bench-only source that follows the clock) and runs without device bypass; every held
+       input from 1 mV down to 10 uV is decided right at every corner. The whole-modulator benches
+       cannot afford that setting in CI (5.7 s of CPU a cycle against 2.3 s), so they run gear
+       with bypass and count late dout changes. The glitch filter on ``rsts`` and the DAC code
+       latch stay until the whole modulator has run at the fine setting.
+     - ``comparator`` rows ``comparator_decisions`` and ``comparator_late_changes`` at every
+       corner; ``tone`` and ``agree`` print ``late_changes`` (rows ``tone_late_changes`` and
+       ``modulator_late_changes``).
+   * - V2
+     - Off ``lvt`` switches on the summing node (top-plate vicm and reset switches) see a positive
+       Vgs in the summing-node dip (-0.33 V at ss_cold) and pass charge that is odd in the input.
+     - serious
+     - Open. Plain-Vt switches there and a resistance on the DAC path are drawn up but not yet
+       merged, because the accompanying OTA1 change raised the ss_cold nonlinearity.
+     - ``settling`` prints the lowest summing node (row ``summing_node_low``).
+   * - V3
+     - The row on the OTA1 input common mode measured a closed reset switch and could not fail.
+     - serious
+     - ``startup`` now takes the common mode at the ends of the first eight phase 2 after the
+       release, against ``vicm``.
+     - row ``release_input_cm`` at every corner.
+   * - V4
+     - Offset sigma 1.30 mV against 1.0: the OTA1 sinks run near the pair's gm.
+     - serious
+     - Open. Degenerated loads are drawn up but not merged (see V2).
+     - ``offset`` with 30 samples at tt.
+   * - V5
+     - The nonlinearity inputs alternated in sign, so an odd error alternated too, and the
+       numerical floor was unproven.
+     - serious
+     - Inputs in rising order, each integrated alone after a reset cycle, at reltol 1e-6, with
+       phase sources that copy ``bm_clkgen``'s edges at the corner and a start from the settled
+       common-mode state. Zero input repeats within 0.1 uV of x1.
+     - ``linearity`` at every corner, with its common-mode drift; the run at 1e-7 is still to
+       be recorded.
+   * - V6
+     - phi1eb led phi1e and phi1 led phi1b by one inverter (141 to 245 ps), so half the dummies
+       switched before their main device opened.
+     - serious
+     - Every complementary pair comes from one node through an inverter and a pass gate of equal
+       delay. The worst skew is 5.9 to 9.7 ps, and the nonlinearity fell from 40.0 to 2.3 uV at
+       tt and from 80.3 to 23.4 uV at ss_cold.
+     - ``clkgen`` rows ``clock_skew`` (15 ps, half the fastest loaded edge), ``clock_gap``,
+       ``clock_early`` and ``clock_edge`` at every corner.
+   * - V7
+     - The tone run had 10.35 mV of offset and a second harmonic at -46 dBc, far above the ideal
+       loop through the same measurement (0.25 to 0.48 mVrms residual, offset below 0.03 mV,
+       second harmonic below 0.09 mV at eight start states).
+     - serious
+     - Most of it came with the comparator decisions of V1. The tone bench now prints the offset
+       and harmonics from a fit, and the residual without the first three outputs.
+     - rows ``tone_offset`` (1 mV), ``tone_second_harmonic`` (0.2 mV) and
+       ``tone_residual_late`` (1.0 mVrms) at tt.
+   * - V8
+     - ``.ci/run`` did not call the README's test command.
+     - moderate
+     - ``.ci/run`` runs ``make check``, which fails on a failed test or SIGNOFF FAIL.
+     - CI.
+   * - V9
+     - The loop benches centre the CMFB hold on ``vocm``, so the output common mode they printed
+       was forced.
+     - moderate
+     - ``loop1`` and ``loop2`` print the clocked output common mode and its error against
+       ``vocm`` before the hold, and the held one after it.
+     - ``loop1``, ``loop2`` at every corner.
+   * - V10
+     - OTA1 swings near its rails at -0.8 FS and ss_cold, where no row holds its gain.
+     - serious
+     - Open.
+     - Nothing yet; listed in the pending list.

@@ -72,8 +72,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/
     make typ      # the whole transistor modulator at typical: a 2 kHz sine, sinc3 by 32, residual
     make check    # the measurement tests, then signoff run on each configuration in signoff/
 
-`.ci/run` installs what is missing and runs `make check`. `make corners`, `make mismatch` and
-`make ron` run what stays out of CI and record their output in `doc/records/`. `make sndr`,
+`.ci/run` installs what is missing and runs `make check`, which fails on a failed test or on SIGNOFF
+FAIL. `make corners`, `make crossed`, `make mismatch` and `make ron` run what stays out of CI and
+record their output in `doc/records/`. `make crossed` runs the short benches of every block at the
+corners of `benches/crossed.toml`, which cross process, supply, temperature and the passives beyond
+the four locked corners. `make sndr`,
 `make decim`, `make plainswitch`, `make layout`, `make lvs` and `make pex` belong to parts that are
 not built yet and fail with a one-line reason.
 
@@ -82,8 +85,8 @@ not built yet and fail with a one-line reason.
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file: `bm_sc1`, `bm_ota1`, `bm_sc2`, `bm_ota2`, `bm_comp`, `bm_clkgen`, `bm_bias`, and the parents `bm_integ1`, `bm_integ2`, `bm_modulator` |
-| `benches/` | plain ngspice decks, the agreement command bench (`agree.tcl`) and the shared testbench sources |
-| `measure/` | sampling of `dout`, sinc3, the sine fit, the bitstream mean and the straight-line fit |
+| `benches/` | plain ngspice decks, the command benches (`agree.tcl`, `linearity.tcl`), the shared testbench sources and the crossed corners |
+| `measure/` | sampling of `dout`, sinc3, the sine and harmonic fits, the bitstream mean, comparator decisions, the copy of the clock edges and the straight-line fit |
 | `signoff/` | the locked corners and rows, the project's configuration and its pending list |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and the CI time budget |
