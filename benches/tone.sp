@@ -20,10 +20,13 @@ xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator
 cdout dout 0 20f
 
 * 32 cycles of reset, the minimum from power-up, then 640 cycles and margin for the synchroniser
-* gear with device bypass, about 2.3 s of CPU a clock cycle at tt. It does not follow the
-* comparator's decisions on x2 below a few millivolts; the latch step control of the comparator
-* bench does, at 5.7 s a cycle, which the whole-modulator runs cannot afford in CI (design notes).
-.options method=gear bypass=1 klu
+* The sine is the one whole-modulator run that resolves every comparator decision: the bench-only
+* source and capacitor below make the step control follow each rising edge of the comparator clock,
+* as in the comparator bench, and device bypass stays off, since it lets the latch decide on a stale
+* preamplifier. That costs 5.7 s of CPU a cycle at tt against 2.3 s for gear with bypass.
+.options method=gear klu
+bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) : 0
+cstep latchphase 0 1p
 .tran 5n 660.15625u 0 20n
 .save v(dout) v(xdut.rsts)
 .control

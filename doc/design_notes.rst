@@ -70,6 +70,12 @@ The OTA1 output common mode at the held phase 2 point is then within 8 mV of ``v
 (loop1), and the offset is 1.30 mV over 30 samples (tt). The pair alone gives 0.51 mV over 200
 samples (``make mismatch``), so the loads still give about 1.2 mV, and the row stays pending.
 
+A third attempt degenerated the OTA1 sinks and sources with ``res_high_po`` from a local bias, with
+longer mirror devices and wider CMFB sinks so the operating point stays put. It gave 0.595 mV over
+30 samples at tt (offset bench). With it the nonlinearity at ss_cold rose from 23.4 to 90.1 uV
+(linearity bench, with the matched clock pairs), so it was not taken, and the cause is still to be
+found. The version stays on its own branch of the repository.
+
 Simulation speed
 ----------------
 
@@ -141,9 +147,12 @@ sees nothing until the imbalance is large. The decks now resolve each rising edg
 clock with short steps and run without device bypass in the comparator bench, which holds every
 decision against a fine-step reference at every corner. That setting costs 5.7 s of CPU a clock cycle
 in the whole modulator (power bench, tt), against 2.3 s for gear with bypass and the KLU solver, so a
-tone run would take about an hour and the twelve DC runs about 330 CPU-minutes. The whole-modulator
-benches in CI therefore still run gear with bypass, print their late dout changes, and carry the
-error of the small decisions; this stays open.
+tone run takes about an hour and the twelve DC runs would take about 330 CPU-minutes. The tone bench
+runs at the fine setting, since its residual is what the small decisions move: with gear, bypass and
+the matched clock pairs it read 2.25 mVrms, 8.7 mV of offset and 3.0 mV of second harmonic (tt). The
+DC, start-up and power benches still run gear with bypass, print their late dout changes, and carry
+the error of the small decisions, which their limits (6/256 of full scale, 50 mV, 300 uW) dwarf.
+This stays open.
 
 The 10 mV offset and the -46 dBc second harmonic of the first tone run (1.91 mVrms residual) came
 mostly from these decisions. With trapezoidal integration the same run gave 0.98 mV of offset and

@@ -140,9 +140,9 @@ below failed, or could fail, as built.
      - serious
      - The comparator bench resolves each rising edge of the comparator clock with short steps
        (a bench-only source that follows the clock) and runs without device bypass; every held
-       input from 1 mV down to 10 uV is decided right at every corner. The whole-modulator benches
-       cannot afford that setting in CI (5.7 s of CPU a cycle against 2.3 s), so they run gear
-       with bypass and count late dout changes. The glitch filter on ``rsts`` and the DAC code
+       input from 1 mV down to 10 uV is decided right at every corner. The tone bench runs at that
+       setting (5.7 s of CPU a cycle against 2.3 s); the DC, start-up and power benches cannot
+       afford it in CI, so they run gear with bypass and count late dout changes. The glitch filter on ``rsts`` and the DAC code
        latch stay until the whole modulator has run at the fine setting.
      - ``comparator`` rows ``comparator_decisions`` and ``comparator_late_changes`` at every
        corner; ``tone`` and ``agree`` print ``late_changes`` (rows ``tone_late_changes`` and
