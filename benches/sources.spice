@@ -27,6 +27,6 @@ cout pin 0 2p
 
 * clock: 50 Ohm with 1 ns edges, rising at t = 0, high for the first half period
 .subckt bench_clock pin high=1.8 period=976.5625n
-vclk source 0 dc 0 pulse(0 {high} 0 1n 1n {period/2-1n} {period})
+vclk source 0 pulse(0 {high} 0 1n 1n {period/2-1n} {period})
 rclk source pin 50
 .ends

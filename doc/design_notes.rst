@@ -154,9 +154,12 @@ DC, start-up and power benches still run gear with bypass, print their late dout
 the error of the small decisions, which their limits (6/256 of full scale, 50 mV, 300 uW) dwarf.
 This stays open.
 
-The 10 mV offset and the -46 dBc second harmonic of the first tone run (1.91 mVrms residual) came
-mostly from these decisions. With trapezoidal integration the same run gave 0.98 mV of offset and
-0.69 mV of second harmonic, still with wrong decisions, so neither figure was trusted.
+The first tone run (1.91 mVrms residual) had 10.35 mV of offset and 2.45 mV of second harmonic. With
+every decision resolved (the latch step control, no bypass, plain ngspice run of the tone deck at tt)
+the residual is 1.09 mVrms and the second harmonic 0.96 mV, but the offset is still 9.9 mV, with no
+late dout change. The wrong decisions therefore explain the larger residual, not the offset, whose
+cause in a mismatch-free, symmetric circuit is still to be found. With trapezoidal integration the
+run gave 0.98 mV of offset, but with wrong decisions, so that figure was not trusted either.
 
 Linearity fixture
 -----------------

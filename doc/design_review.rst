@@ -188,10 +188,12 @@ below failed, or could fail, as built.
        loop through the same measurement (0.25 to 0.48 mVrms residual, offset below 0.03 mV,
        second harmonic below 0.09 mV at eight start states).
      - serious
-     - Most of it came with the comparator decisions of V1. The tone bench now prints the offset
-       and harmonics from a fit, and the residual without the first three outputs.
-     - rows ``tone_offset`` (1 mV), ``tone_second_harmonic`` (0.2 mV) and
-       ``tone_residual_late`` (1.0 mVrms) at tt.
+     - Open. With every decision resolved (V1) the residual fell to 1.09 mVrms and the second
+       harmonic to 0.96 mV, but the offset stayed at 9.9 mV, so the even-order error has another
+       cause. The tone bench prints the offset and harmonics from a fit, and the residual without
+       the first three outputs.
+     - rows ``tone_distortion_offset`` (1 mV), ``tone_distortion_second_harmonic`` (0.2 mV) and
+       ``tone_distortion_late_residual`` (1.0 mVrms) at tt, pending.
    * - V8
      - ``.ci/run`` did not call the README's test command.
      - moderate
