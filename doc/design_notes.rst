@@ -188,3 +188,11 @@ charge nonlinearity fell from 40.0 to 2.3 uV at tt and from 80.3 to 23.4 uV at s
 bench, schematic, reltol 1e-6). Two smaller failures on the way: a pass gate straight after a NAND
 passed its slow edge while the inverter squared it up (30 to 47 ps), fixed with an inverter after
 each NAND, and phi2 also drives gates inside the generator, which needed a larger final stage.
+
+The DC rows' parameter in the bench clock
+-----------------------------------------
+
+With the DC rows run one input a job, the sign-off header defines a parameter ``dc``, and ngspice
+then replaced the keyword in the bench clock's ``vclk source 0 dc 0 pulse(...)`` by its value, so
+every agreement run stopped at parsing. The clock source now gives its pulse alone, whose first value
+is the same operating point.
