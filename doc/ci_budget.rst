@@ -1,13 +1,14 @@
 CI time budget
 ==============
 
-Every ngspice run is single-threaded, so the time from the start of a run's deck to the last write
-of its log is close to its CPU time. The figures below come from the file times of one
-``bash .ci/run`` on a clean clone of commit fc40a78, on this machine with 8 cores, where up to ten
-runs shared the cores. They are wall times of single runs under that load, so they lie somewhat
-above the CPU time. The linearity line comes from a separate ``signoff sim ... linearity --corner
-tt`` at reltol 1e-5, because the clean-clone run still had the deck at 1e-6, which ran into the
-30-minute time-out at every corner.
+Every ngspice run is single-threaded. The figures below are wall times of single runs, taken from
+the file times of one ``bash .ci/run`` on a clean clone of commit d6c62eb on this machine (8 cores),
+where ``signoff`` ran eight jobs at a time and up to four other simulations shared the cores, so they
+lie well above the CPU time. The DC runs stopped at parsing in that run (design notes), so their line
+comes from ``signoff sim signoff/modulator.toml agree`` at the four corners, twelve jobs at once. The
+sine comes from a plain ngspice run of the tone deck at tt under the same load. As a measure of the
+machine, the power bench (48 clock cycles of the whole modulator, gear with bypass, no KLU) took
+132 s of CPU on an idle core.
 
 .. list-table::
    :header-rows: 1
@@ -16,47 +17,55 @@ tt`` at reltol 1e-5, because the clean-clone run still had the deck at 1e-6, whi
      - Runs
      - Minutes, all runs
      - Longest run, minutes
-   * - tone (676 cycles, whole modulator)
+   * - tone (676 cycles, whole modulator, latch step control)
      - 1
-     - 18.8
-     - 18.8
-   * - agree (3 x 290 cycles a corner, whole modulator)
-     - 4
-     - 80.9
-     - 24.5
+     - about 70
+     - about 70
+   * - agree (290 cycles a run, whole modulator, gear with bypass)
+     - 12
+     - about 330, with fourteen runs on eight cores
+     - about 30
    * - offset (stage 1, 30 samples)
      - 30
-     - 26.3
-     - 1.0
-   * - linearity (stage 1, reltol 1e-5)
+     - 121.8
+     - 5.7
+   * - linearity (settled state, edges, nine inputs at reltol 1e-6)
      - 4
-     - about 80
-     - about 20
+     - 47.7
+     - 17.1
    * - settling
      - 4
-     - 8.8
-     - 3.6
-   * - resonator
+     - 25.3
+     - 16.1
+   * - startup (whole modulator, 50 us)
      - 4
-     - 7.7
-     - 3.1
-   * - startup
+     - 25.3
+     - 9.4
+   * - clkgen
      - 4
-     - 5.9
-     - 2.2
-   * - power
-     - 1
-     - 1.3
-     - 1.3
+     - 24.4
+     - 6.3
+   * - resonator, and again for the planted fault
+     - 8
+     - about 20
+     - 3.5
+   * - comparator
+     - 4
+     - 7.1
+     - 2.6
    * - loop1, loop2, noise
      - 12
-     - 2.8
-     - 0.3
+     - 7.3
+     - 0.8
+   * - power
+     - 1
+     - 5.7
+     - 5.7
 
-The planted fault reruns the resonator row at every corner, about 8 more minutes.
-
-The whole modulator takes 1.67 s per clock cycle at tt in the tone run (18.8 minutes for 676
-cycles), against the budget of 0.6 s, and the total is about 240 CPU-minutes against 160. Both
-budgets are missed. The clean-clone run took about 58 minutes of wall time on 8 cores, within the
-120-minute limit of CI, but a machine with 2 cores would need about two hours. The causes and what
-was done are in the design notes, under simulation speed.
+The budget is missed. The sine is the longest single run, at about 65 minutes of CPU (5.7 s a
+clock cycle against the plan's 0.6 s), because it resolves every comparator decision with short steps
+(design notes). ``signoff`` starts it after the rows that the specification lists before it, about
+20 minutes into the run, so the whole clean-clone run takes about 90 minutes on this machine against
+the 40 minutes we aim for, and a single run is over the 20 minutes we aim for. The twelve DC runs at
+gear with bypass take about 2.3 s of CPU a cycle. What would bring the sine down (a cheaper way to
+resolve the latch, fewer devices switching in the clock generator) is open.

@@ -196,3 +196,12 @@ With the DC rows run one input a job, the sign-off header defines a parameter ``
 then replaced the keyword in the bench clock's ``vclk source 0 dc 0 pulse(...)`` by its value, so
 every agreement run stopped at parsing. The clock source now gives its pulse alone, whose first value
 is the same operating point.
+
+DC error at ss_cold
+-------------------
+
+After the matched clock pairs and the KLU solver came in, the DC runs from reset at ss_cold read
+0.0547 FS at -0.5 FS and 0.0391 FS at 0 FS against 0.0234 (agree, gear with bypass), where the first
+cut read at most 0.0078 FS at every corner. tt and ss_hot read 0.0156 FS at most. The summing node
+dips to -0.32 V at ss_cold, and the OTA1 input common mode after the release is 12.3 mV from vicm
+there against 2 mV elsewhere (startup). The cause is not found yet.

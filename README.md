@@ -35,31 +35,45 @@ input. Every block is hand-written SPICE on the kit's devices.
 ## Results
 
 Every figure below is from the schematic: ngspice on the hand-written cells with estimated wire
-loads, at the corners of the specification (tt 1.8 V 27 C, ss 1.62 V 85 C, ss 1.62 V -40 C, ff
-1.98 V -40 C). None is from an extracted layout or from the model, which do not exist yet. The runs
-are `bash .ci/run` on a clean clone of commit fc40a78 (marked CI) and `signoff sim` runs of the
-benches that changed after it (marked sim, with the bench). The noise figure is an estimate from
-`.noise` in both phases, because ngspice has no periodic noise analysis.
+loads, at the corners of the specification (tt 1.8 V 27 C, ss_hot 1.62 V 85 C, ss_cold 1.62 V
+-40 C, ff_cold 1.98 V -40 C). None is from an extracted layout or from the model, which do not exist
+yet. The runs are marked CI for `bash .ci/run` on a clean clone of commit d6c62eb (the benches and
+cells of this commit, apart from a keyword in the bench clock that stopped the DC runs), sim for a
+`signoff sim` of the named bench on this commit, and deck for a plain ngspice run of the named deck
+with the sign-off header at tt. The noise figure is an estimate from `.noise` in both phases, because
+ngspice has no periodic noise analysis.
 
-| Row | Limit | Result | Run | Status |
-|---|---|---|---|---|
-| Whole modulator, 0.5 FS 2 kHz sine, residual after sinc3 by 32 (tt) | 2.0 mVrms | 1.91 mVrms, amplitude 0.497 FS | sim, tone | met |
-| Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0 to 0.0078 FS, every corner; 0 to 0.0156 FS at tt with the DAC code latch | CI, agree; sim, agree | met |
-| In-band thermal noise at 85 C, input-referred | 18 uVrms | 13.9 to 15.2 uVrms | CI, noise | met |
-| Offset sigma, 30 samples, tt | 1.0 mV | 1.30 mV (pair alone 0.51 mV, 200 samples) | CI, offset; make mismatch | pending |
-| Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 46 uV at tt, 102 uV at ss_cold, at reltol 1e-5 | sim, linearity | pending |
-| First-integrator settling residual, largest packet, both signs | 0.05 % | 0.004 to 0.017 % | sim, settling | met |
-| OTA1 phase margin, differential / common mode | 55 / 45 deg | 80.4 / 83.1 deg worst | sim, loop1 | met |
-| OTA2 phase margin, differential / common mode | 55 / 45 deg | 81.3 / 78.1 deg worst | sim, loop2 | met |
-| Output common mode 40 us after a 10 us supply ramp | 50 mV | 39.8 mV worst (ss_hot) | sim, startup | met |
-| Supply power, tt | 300 uW | 194 uW | sim, power | met |
-| Resonator g on the transistors (own row) | 0.0002 to 0.0006 | 0.00035 to 0.00050 | CI, resonator | met |
-| OTA1 input common mode against vicm in reset (own row) | 50 mV | 0.020 mV worst | sim, startup | met |
-| Lowest summing node on the largest packet (own row) | -0.25 V | -0.33 V at ss_cold | sim, settling | pending |
-| Peak SNDR in 4 kHz, model | 84 dB | model not built | | pending |
+| Row | Limit | Worst | Corner | Margin | Run | Status |
+|---|---|---|---|---|---|---|
+| Whole modulator, 0.5 FS 2 kHz sine, residual after sinc3 by 32 | 2.0 mVrms | 1.09 mVrms | tt | 0.91 mVrms | deck, tone | met |
+| Sine amplitude (own row) | 0.475 to 0.525 FS | 0.4995 FS | tt | 0.025 FS | deck, tone | met |
+| Sine offset, second harmonic, late residual (own rows) | 1 mV, 0.2 mV, 1.0 mVrms | 9.9 mV, 0.96 mV, 1.09 mVrms | tt | missed | deck, tone | pending |
+| Late dout changes in the sine (own row) | 0 | 0 | tt | | deck, tone | met |
+| Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0.0547 FS | ss_cold | missed | sim, agree | pending |
+| Late dout changes in the DC runs (own row) | 0 | 0 in the nine runs at tt, ss_hot, ss_cold | | | sim, agree | see below |
+| In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 15.2 uVrms | ss_hot | 2.8 uVrms | CI, noise | met |
+| Offset sigma, 30 samples | 1.0 mV | 1.09 mV | tt | missed | CI, offset | pending |
+| Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 23.4 uV | ss_cold | 6.6 uV | CI, linearity | met |
+| First-integrator settling residual, largest packet, both signs | 0.05 % | 0.0118 % | ss_hot | 0.038 % | CI, settling | met |
+| OTA1 phase margin, differential / common mode | 55 / 45 deg | 80.4 / 83.1 deg | ff_cold / ss_cold | 25.4 / 38.1 deg | CI, loop1 | met |
+| OTA2 phase margin, differential / common mode | 55 / 45 deg | 81.3 / 78.1 deg | ff_cold / ss_hot | 26.3 / 33.1 deg | CI, loop2 | met |
+| Output common mode 40 us after a 10 us supply ramp | 50 mV | 38.0 mV | ss_cold | 12.0 mV | CI, startup | met |
+| OTA1 input common mode after the release, first eight phase 2 (own row) | 50 mV | 12.3 mV | ss_cold | 37.7 mV | CI, startup | met |
+| Supply power | 300 uW | 194.5 uW | tt | 105.5 uW | CI, power | met |
+| Resonator g on the transistors (own row) | 0.0002 to 0.0006 | 0.000320 to 0.000519 | ff_cold, ss_hot | 0.000081 | CI, resonator | met |
+| Comparator: wrong decisions, late changes, 10 uV to 1 mV held (own rows) | 0, 0 | 0, 0 | every corner | | CI, comparator | met |
+| Clock pair skew (own row) | 15 ps | 9.74 ps | ss_cold | 5.3 ps | CI, clkgen | met |
+| Non-overlap gap, early lead, slowest edge (own rows) | 5 ns, 3 ns, 2 ns | 10.6 ns, 3.80 ns, 0.159 ns | ff_cold, ff_cold, ss_cold | 5.6 ns, 0.80 ns, 1.84 ns | CI, clkgen | met |
+| OTA1 and OTA2 tail margin (own rows) | 50 mV | 134.3 / 131.1 mV | ff_cold | 84.3 / 81.1 mV | CI, loop1, loop2 | met |
+| Lowest summing node on the largest packet (own row) | -0.25 V | -0.322 V | ss_cold | missed | CI, settling | pending |
+| Peak SNDR in 4 kHz, model | 84 dB | model not built | | | | pending |
 
-The OTA1 tail keeps at least 93 mV of Vsd above Vdsat through the largest packet (settling) and
-134 mV at the held phase 2 point (loop1), against 50 mV. The switch gates reach at most 7.7 kOhm at
+The DC row went from 0 to 0.0078 FS at every corner (first cut) to 0.0547 FS at ss_cold after the
+matched clock pairs and the KLU solver came in. Its cause is not found yet, and the row is on the
+pending list. The DC runs at ff_cold had not finished when this table was written. The sine runs with
+every comparator decision resolved (design notes) and took about 65 minutes of CPU. The DC, start-up and power runs use gear with device bypass, which does not resolve the
+decisions on x2 below a few millivolts. The clocked output common mode of both OTAs at the end of
+phase 2 lies 16 to 29 mV from `vocm` (loop1, loop2). The switch gates reach at most 7.7 kOhm at
 ss, 1.62 V, -40 C (`make ron`, recorded in `doc/records/switch_ron.txt`).
 
 ## Use
