@@ -74,7 +74,7 @@ A third attempt degenerated the OTA1 sinks and sources with ``res_high_po`` from
 longer mirror devices and wider CMFB sinks so the operating point stays put. It gave 0.595 mV over
 30 samples at tt (offset bench). With it the nonlinearity at ss_cold rose from 23.4 to 90.1 uV
 (linearity bench, with the matched clock pairs), so it was not taken, and the cause is still to be
-found. The version stays on its own branch of the repository.
+found.
 
 Simulation speed
 ----------------
