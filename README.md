@@ -50,7 +50,7 @@ ngspice has no periodic noise analysis.
 | Sine offset, second harmonic, late residual (own rows) | 1 mV, 0.2 mV, 1.0 mVrms | 9.9 mV, 0.96 mV, 1.09 mVrms | tt | missed | deck, tone | pending |
 | Late dout changes in the sine (own row) | 0 | 0 | tt | | deck, tone | met |
 | Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0.0547 FS | ss_cold | missed | sim, agree | pending |
-| Late dout changes in the DC runs (own row) | 0 | 0 in the nine runs at tt, ss_hot, ss_cold | | | sim, agree | see below |
+| Late dout changes in the DC runs (own row) | 0 | 0 in all twelve runs | every corner | | sim, agree | met |
 | In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 15.2 uVrms | ss_hot | 2.8 uVrms | CI, noise | met |
 | Offset sigma, 30 samples | 1.0 mV | 1.09 mV | tt | missed | CI, offset | pending |
 | Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 23.4 uV | ss_cold | 6.6 uV | CI, linearity | met |
@@ -70,7 +70,7 @@ ngspice has no periodic noise analysis.
 
 The DC row went from 0 to 0.0078 FS at every corner (first cut) to 0.0547 FS at ss_cold after the
 matched clock pairs and the KLU solver came in. Its cause is not found yet, and the row is on the
-pending list. The DC runs at ff_cold had not finished when this table was written. The sine runs with
+pending list. The other corners read at most 0.0156 FS (tt), 0.0078 FS (ss_hot, ff_cold). The sine runs with
 every comparator decision resolved (design notes) and took about 65 minutes of CPU. The DC, start-up and power runs use gear with device bypass, which does not resolve the
 decisions on x2 below a few millivolts. The clocked output common mode of both OTAs at the end of
 phase 2 lies 16 to 29 mV from `vocm` (loop1, loop2). The switch gates reach at most 7.7 kOhm at
