@@ -5,8 +5,7 @@ Every ngspice run is single-threaded. The figures below are wall times of single
 the file times of one ``bash .ci/run`` on a clean clone of commit d6c62eb on this machine (8 cores),
 where ``signoff`` ran eight jobs at a time and up to four other simulations shared the cores, so they
 lie well above the CPU time. The DC runs stopped at parsing in that run (design notes), so their line
-comes from ``signoff sim signoff/modulator.toml agree`` at the four corners, twelve jobs at once. The
-sine comes from a plain ngspice run of the tone deck at tt under the same load. As a measure of the
+comes from ``signoff sim signoff/modulator.toml agree`` at the four corners, twelve jobs at once. As a measure of the
 machine, the power bench (48 clock cycles of the whole modulator, gear with bypass, no KLU) took
 132 s of CPU on an idle core.
 
@@ -19,8 +18,8 @@ machine, the power bench (48 clock cycles of the whole modulator, gear with bypa
      - Longest run, minutes
    * - tone (676 cycles, whole modulator, latch step control)
      - 1
-     - about 70
-     - about 70
+     - 61
+     - 61
    * - agree (290 cycles a run, whole modulator, gear with bypass)
      - 12
      - about 330, with fourteen runs on eight cores

@@ -39,16 +39,15 @@ loads, at the corners of the specification (tt 1.8 V 27 C, ss_hot 1.62 V 85 C, s
 -40 C, ff_cold 1.98 V -40 C). None is from an extracted layout or from the model, which do not exist
 yet. The runs are marked CI for `bash .ci/run` on a clean clone of commit d6c62eb (the benches and
 cells of this commit, apart from a keyword in the bench clock that stopped the DC runs), sim for a
-`signoff sim` of the named bench on this commit, and deck for a plain ngspice run of the named deck
-with the sign-off header at tt. The noise figure is an estimate from `.noise` in both phases, because
+`signoff sim` of the named bench on this commit. The noise figure is an estimate from `.noise` in both phases, because
 ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Corner | Margin | Run | Status |
 |---|---|---|---|---|---|---|
-| Whole modulator, 0.5 FS 2 kHz sine, residual after sinc3 by 32 | 2.0 mVrms | 1.09 mVrms | tt | 0.91 mVrms | deck, tone | met |
-| Sine amplitude (own row) | 0.475 to 0.525 FS | 0.4995 FS | tt | 0.025 FS | deck, tone | met |
-| Sine offset, second harmonic, late residual (own rows) | 1 mV, 0.2 mV, 1.0 mVrms | 9.9 mV, 0.96 mV, 1.09 mVrms | tt | missed | deck, tone | pending |
-| Late dout changes in the sine (own row) | 0 | 0 | tt | | deck, tone | met |
+| Whole modulator, 0.5 FS 2 kHz sine, residual after sinc3 by 32 | 2.0 mVrms | 1.09 mVrms | tt | 0.91 mVrms | CI, tone | met |
+| Sine amplitude (own row) | 0.475 to 0.525 FS | 0.4995 FS | tt | 0.025 FS | CI, tone | met |
+| Sine offset, second harmonic, late residual (own rows) | 1 mV, 0.2 mV, 1.0 mVrms | 9.9 mV, 0.96 mV, 1.09 mVrms | tt | missed | CI, tone | pending |
+| Late dout changes in the sine (own row) | 0 | 0 | tt | | CI, tone | met |
 | Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0.0547 FS | ss_cold | missed | sim, agree | pending |
 | Late dout changes in the DC runs (own row) | 0 | 0 in all twelve runs | every corner | | sim, agree | met |
 | In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 15.2 uVrms | ss_hot | 2.8 uVrms | CI, noise | met |
