@@ -5,10 +5,12 @@ set root [pwd]
 source [file join $root benches simulate.tcl]
 set folder $::env(SIGNOFF_DIR)
 set period 976.5625e-9
-set reset_cycles 32
+set reset_cycles 8
 set cycles 256
 
-# gear with device bypass, as the other whole-modulator benches and with the same limits (power.sp)
+# The latch step control of the comparator bench (tone.sp), with device bypass, which the comparator
+# bench passes at every corner and the sine run at tt matches (design notes). The circuit starts from
+# its operating point, so eight cycles of reset clear the loop.
 proc deck {u} {
     global root period reset_cycles cycles
     set half [expr {$u / 2.0}]
@@ -33,11 +35,13 @@ proc deck {u} {
         "xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator" \
         "cdout dout 0 20f" \
         ".options method=gear bypass=1 klu" \
+        "bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/4n) : 0) : 0" \
+        "cstep latchphase 0 1p" \
         ".tran 5n $stop 0 20n" \
-        ".save v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n)" \
+        ".save v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n) v(xdut.latch)" \
         ".control" \
         "run" \
-        "wrdata dout.txt v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n)" \
+        "wrdata dout.txt v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n) v(xdut.latch)" \
         ".endc" \
         ".end"] "\n"]
 }

@@ -71,18 +71,20 @@ crsb rstsb 0 100f
 cdout dout 0 20f
 
 * Step control for the latch: the truncation-error check on this bench-only capacitor resolves
-* each rising edge of the comparator clock in about forty steps. With gear and steps near 1 ns the
-* StrongARM latch can take a numerical imbalance of millivolts at that edge, or have its
-* regeneration damped so that it sits balanced until its reset. The source draws no current.
+* each rising edge of the comparator clock in about forty steps, and keeps the steps near 0.3 ns
+* from the rising clk edge until then. With gear and steps near 1 ns the StrongARM latch can take a
+* numerical imbalance of millivolts at that edge, or have its regeneration damped so that it sits
+* balanced until its reset. With steps of up to 1.7 ns in the wait before it, the set-reset latch
+* jumped to its other state in the whole modulator (design notes). The source draws no current.
 * Device bypass stays off: it skips the preamplifier's update after a small input step, and the
 * latch then decides on the previous input (10 uV inputs at ss_hot).
 .options method=gear klu
-bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(latch)/{vdd}) : 0
+bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(latch)/{vdd}) + (v(latch) < {vdd/2} ? sin(2*pi*time/4n) : 0) : 0
 cstep latchphase 0 1p
 .tran 5n {28*period} 0 20n
-.save v(dout) v(diff)
+.save v(dout) v(diff) v(latch)
 .control
 run
-wrdata dout.txt v(dout) v(diff)
+wrdata dout.txt v(dout) v(diff) v(latch)
 .endc
 .end

@@ -20,17 +20,17 @@ xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator
 cdout dout 0 20f
 
 * 32 cycles of reset, the minimum from power-up, then 640 cycles and margin for the synchroniser
-* The sine is the one whole-modulator run that resolves every comparator decision: the bench-only
-* source and capacitor below make the step control follow each rising edge of the comparator clock,
-* as in the comparator bench, and device bypass stays off, since it lets the latch decide on a stale
-* preamplifier. That costs 5.7 s of CPU a cycle at tt against 2.3 s for gear with bypass.
+* The latch step control of the comparator bench: the bench-only source and capacitor below make
+* the step control follow each rising edge of the comparator clock and keep the steps short from
+* the rising clk edge until then. Device bypass stays off, since it lets the latch decide on a
+* stale preamplifier.
 .options method=gear klu
-bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) : 0
+bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/4n) : 0) : 0
 cstep latchphase 0 1p
 .tran 5n 660.15625u 0 20n
-.save v(dout) v(xdut.rsts)
+.save v(dout) v(xdut.rsts) v(xdut.latch)
 .control
 run
-wrdata dout.txt v(dout) v(xdut.rsts)
+wrdata dout.txt v(dout) v(xdut.rsts) v(xdut.latch)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Comparator decisions on held inputs: wrong decisions and late changes of dout."""
+"""Comparator decisions on held inputs: wrong decisions, late changes and unclocked changes of dout."""
 
 import argparse
 import os
@@ -45,6 +45,21 @@ def late_changes(time, dout, period, first, count, high, settle=SETTLE):
     return int(np.count_nonzero(late))
 
 
+def unclocked_changes(time, dout, latch, high, begin, end):
+    """Crossings of high/2 by dout between `begin` and `end` while the comparator clock is below high/2.
+
+    The StrongARM is in reset while its clock is low and the set-reset latch holds dout, so any change
+    there is an error of the latch or of the simulator.
+    """
+    if not np.any(latch >= high / 2) or not np.any(latch < high / 2):
+        raise MeasureError("the comparator clock never switches")
+    if begin < time[0] or end > time[-1] or end <= begin:
+        raise MeasureError(f"the span {begin:.6g} to {end:.6g} s is not inside the run")
+    moments = crossings(time, dout, high / 2)
+    moments = moments[(moments >= begin) & (moments <= end)]
+    return int(np.count_nonzero(np.interp(moments, time, latch) < high / 2))
+
+
 def decisions(time, dout, period, first, count, high, settle=SETTLE):
     """Each cycle's held decision: +1 or -1 where dout stays at one logic level through its window, else 0.
 
@@ -72,7 +87,8 @@ def expected_signs(time, difference, period, first, count):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--wave", default="dout.txt", help="wrdata file of v(dout) and the differential input")
+    parser.add_argument("--wave", default="dout.txt",
+                        help="wrdata file of v(dout), the differential input and the comparator clock")
     parser.add_argument("--clock", type=float, default=1.024e6, help="clock rate, Hz")
     parser.add_argument("--first", type=float, required=True, help="first rising clk edge that is judged, s")
     parser.add_argument("--cycles", type=int, required=True)
@@ -83,14 +99,16 @@ def main(arguments=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     high = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     time, columns = read_waveform(os.path.join(folder, options.wave))
-    if len(columns) != 2:
-        raise MeasureError(f"{options.wave} must hold v(dout) and the differential input, not {len(columns)} vectors")
-    dout, difference = columns
+    if len(columns) != 3:
+        raise MeasureError(f"{options.wave} must hold v(dout), the differential input and the comparator clock, "
+                           f"not {len(columns)} vectors")
+    dout, difference, latch = columns
 
     period = 1.0 / options.clock
     wanted = expected_signs(time, difference, period, options.first, options.cycles)
     held = decisions(time, dout, period, options.first, options.cycles, high, options.settle)
     late = late_changes(time, dout, period, options.first, options.cycles, high, options.settle)
+    unclocked = unclocked_changes(time, dout, latch, high, options.first, options.first + options.cycles * period)
 
     # one line a cycle for the reader of the run folder
     inputs = np.interp(options.first + period * np.arange(options.cycles), time, difference)
@@ -101,6 +119,7 @@ def main(arguments=None):
 
     print(f"wrong_decisions = {int(np.count_nonzero(held != wanted))}")
     print(f"late_changes = {late}")
+    print(f"unclocked_changes = {unclocked}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from measure.bitstream import MeasureError, bit_mean, read_waveform, release_time, sample_bits
-from measure.comparator import late_changes
+from measure.comparator import late_changes, unclocked_changes
 
 
 def phase_ends(time, value, release, period, count):
@@ -21,7 +21,7 @@ def phase_ends(time, value, release, period, count):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wave", default="dout.txt",
-                        help="wrdata file: dout, rsts, then sump, sumn, sum2p, sum2n")
+                        help="wrdata file: dout, rsts, sump, sumn, sum2p, sum2n, then the comparator clock")
     parser.add_argument("--input", type=float, required=True, help="DC input, FS")
     parser.add_argument("--cycles", type=int, default=256)
     parser.add_argument("--clock", type=float, default=1.024e6)
@@ -30,9 +30,10 @@ def main(arguments=None):
 
     high = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     time, columns = read_waveform(options.wave)
-    if len(columns) != 6:
-        raise MeasureError(f"{options.wave} must hold dout, rsts and four summing nodes, not {len(columns)} vectors")
-    dout, rsts, sump, sumn, sum2p, sum2n = columns
+    if len(columns) != 7:
+        raise MeasureError(f"{options.wave} must hold dout, rsts, four summing nodes and the comparator clock, "
+                           f"not {len(columns)} vectors")
+    dout, rsts, sump, sumn, sum2p, sum2n, latch = columns
 
     period = 1.0 / options.clock
     release = release_time(time, rsts, high, period)
@@ -41,6 +42,8 @@ def main(arguments=None):
     print(f"mean_fs = {mean:.6g}")
     print(f"dc_error = {abs(mean - options.input):.6g}")
     print(f"late_changes = {late_changes(time, dout, period, release, options.cycles, high)}")
+    end = release + options.cycles * period
+    print(f"unclocked_changes = {unclocked_changes(time, dout, latch, high, release, end)}")
 
     # input common mode of each OTA: one cycle inside the reset, then every phase 2 after it
     for name, (plus, minus) in (("ota1", (sump, sumn)), ("ota2", (sum2p, sum2n))):

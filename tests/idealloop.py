@@ -13,6 +13,18 @@ def modulate(inputs, g=0.00045):
     return bits
 
 
+def clock_wave(cycles, period, high, rise=10e-9, edge=0.1e-9):
+    """Comparator clock: high from `rise` after each rising clk edge at k * period to the falling clk edge."""
+    time, value = [0.0], [0.0]
+    for k in range(cycles):
+        for moment, level in ((rise, 0.0), (rise + edge, high), (period / 2, high), (period / 2 + edge, 0.0)):
+            time.append(k * period + moment)
+            value.append(level)
+    time.append(cycles * period + period)
+    value.append(0.0)
+    return np.array(time), np.array(value)
+
+
 def logic_wave(bits, period, high, delay=40e-9, edge=1e-9):
     """Piecewise-linear dout: each bit appears `delay` after its rising clk edge at k * period."""
     time, value = [0.0], [high if bits[0] > 0 else 0.0]

@@ -12,10 +12,11 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import idealloop
 from idealloop import logic_wave
 from measure import comparator
 from measure.bitstream import MeasureError
-from measure.comparator import decisions, expected_signs, late_changes
+from measure.comparator import decisions, expected_signs, late_changes, unclocked_changes
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 PERIOD = 1 / 1.024e6
@@ -75,6 +76,51 @@ class LateChanges(unittest.TestCase):
             self.count(self.time, self.value, count=40)
 
 
+def clock_wave(cycles, rise=10e-9):
+    return idealloop.clock_wave(cycles, PERIOD, HIGH, rise)
+
+
+class UnclockedChanges(unittest.TestCase):
+    def setUp(self):
+        self.bits = np.array([1, -1, -1, 1, -1, 1, 1, -1.0])
+        self.clock = clock_wave(self.bits.size)
+
+    def count(self, time, value, clock=None):
+        clock_time, clock_value = clock or self.clock
+        grid = np.union1d(time, clock_time)
+        return unclocked_changes(grid, np.interp(grid, time, value), np.interp(grid, clock_time, clock_value),
+                                 HIGH, 0.0, self.bits.size * PERIOD)
+
+    def test_clocked(self):
+        # every change 2 ns after the clock rises
+        time, value = logic_wave(self.bits, PERIOD, HIGH, delay=12e-9)
+        self.assertEqual(self.count(time, value), 0)
+
+    def test_before_the_clock(self):
+        # every change 2 ns before the clock rises; the first bit sets the start level and is no change
+        time, value = logic_wave(self.bits, PERIOD, HIGH, delay=8e-9)
+        self.assertEqual(self.count(time, value), np.count_nonzero(np.diff(self.bits)))
+
+    def test_in_phase_2(self):
+        # a flip and its return while the clock is low count twice; one that returns in phase 1 once
+        time, value = logic_wave(self.bits, PERIOD, HIGH, delay=12e-9)
+        flipped = with_pulse(time, value, 2 * PERIOD + PERIOD / 2 + 50e-9, 100e-9, HIGH)
+        self.assertEqual(self.count(*flipped), 2)
+        flipped = with_pulse(time, value, 2 * PERIOD + PERIOD / 2 + 50e-9, PERIOD / 2, HIGH)
+        self.assertEqual(self.count(*flipped), 1)
+
+    def test_inverted_clock(self):
+        time, value = logic_wave(self.bits, PERIOD, HIGH, delay=12e-9)
+        clock_time, clock_value = self.clock
+        self.assertEqual(self.count(time, value, (clock_time, HIGH - clock_value)),
+                         np.count_nonzero(np.diff(self.bits)))
+
+    def test_dead_clock(self):
+        time, value = logic_wave(self.bits, PERIOD, HIGH, delay=12e-9)
+        with self.assertRaises(MeasureError):
+            self.count(time, value, (np.array([0.0, 9 * PERIOD]), np.zeros(2)))
+
+
 class Decisions(unittest.TestCase):
     def setUp(self):
         self.bits = np.array([1, -1, -1, 1, -1, 1, 1, -1.0])
@@ -124,8 +170,10 @@ class Main(unittest.TestCase):
         steps = PERIOD * (np.arange(1, len(inputs)) - 0.25)
         corners = np.concatenate([[0.0], np.column_stack([steps, steps + 1e-9]).ravel(), [time[-1]]])
         levels = np.concatenate([[inputs[0]], np.column_stack([inputs[:-1], inputs[1:]]).ravel(), [inputs[-1]]])
-        grid = np.union1d(time, corners)
-        columns = [grid, np.interp(grid, time, value), grid, np.interp(grid, corners, levels)]
+        clock_time, clock_value = clock_wave(len(bits), rise=20e-9)
+        grid = np.union1d(np.union1d(time, corners), clock_time)
+        columns = [grid, np.interp(grid, time, value), grid, np.interp(grid, corners, levels),
+                   grid, np.interp(grid, clock_time, clock_value)]
         np.savetxt(os.path.join(folder, "dout.txt"), np.column_stack(columns))
 
     def test_counts(self):
@@ -136,13 +184,19 @@ class Main(unittest.TestCase):
         arguments = ["--first", "0", "--cycles", "6", "--vdd", "1.8"]
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, right, inputs)
-            self.assertEqual(run_main(arguments, folder), {"wrong_decisions": 0, "late_changes": 0})
+            self.assertEqual(run_main(arguments, folder),
+                             {"wrong_decisions": 0, "late_changes": 0, "unclocked_changes": 0})
             self.write(folder, wrong, inputs)
-            self.assertEqual(run_main(arguments, folder), {"wrong_decisions": 2, "late_changes": 0})
+            self.assertEqual(run_main(arguments, folder),
+                             {"wrong_decisions": 2, "late_changes": 0, "unclocked_changes": 0})
             self.write(folder, -right, inputs)
             self.assertEqual(run_main(arguments, folder)["wrong_decisions"], 6)
             self.write(folder, right, inputs, delay=80e-9)
-            self.assertEqual(run_main(arguments, folder), {"wrong_decisions": 4, "late_changes": 4})
+            self.assertEqual(run_main(arguments, folder),
+                             {"wrong_decisions": 4, "late_changes": 4, "unclocked_changes": 0})
+            self.write(folder, right, inputs, delay=10e-9)
+            self.assertEqual(run_main(arguments, folder),
+                             {"wrong_decisions": 0, "late_changes": 0, "unclocked_changes": 4})
 
     def test_bad_files(self):
         arguments = ["--first", "0", "--cycles", "3", "--vdd", "1.8"]
@@ -150,10 +204,10 @@ class Main(unittest.TestCase):
             with self.subTest(name=name), self.assertRaises(MeasureError), tempfile.TemporaryDirectory() as folder:
                 run_main(["--wave", os.path.join(CASES, name)] + arguments, folder)
 
-    def test_one_vector(self):
+    def test_two_vectors(self):
         with tempfile.TemporaryDirectory() as folder:
             time, value = logic_wave(np.ones(4), PERIOD, HIGH)
-            np.savetxt(os.path.join(folder, "dout.txt"), np.column_stack([time, value]))
+            np.savetxt(os.path.join(folder, "dout.txt"), np.column_stack([time, value, time, value]))
             with self.assertRaises(MeasureError):
                 run_main(["--first", "0", "--cycles", "3", "--vdd", "1.8"], folder)
 

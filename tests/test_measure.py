@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from idealloop import logic_wave, modulate
+from idealloop import clock_wave, logic_wave, modulate
 from measure import dc, linearity, tone
 from measure.bitstream import (MeasureError, bit_mean, fit_harmonics, fit_sine, read_waveform, release_time,
                                sample_bits, sinc3, sinc3_gain)
@@ -184,8 +184,10 @@ class Tone(unittest.TestCase):
         time = np.concatenate([[0.0], time + start])
         value = np.concatenate([[value[0]], value])
         rsts = np.where(time < start + 3e-9, 1.8, 0.0)
+        clock_time, clock_value = clock_wave(cycles + 2, PERIOD, 1.8)
+        latch = np.interp(time - start, clock_time, clock_value)
         with tempfile.TemporaryDirectory() as folder:
-            np.savetxt(os.path.join(folder, "dout.txt"), np.column_stack([time, value, time, rsts]))
+            np.savetxt(os.path.join(folder, "dout.txt"), np.column_stack([time, value, time, rsts, time, latch]))
             printed = io.StringIO()
             os.environ["SIGNOFF_DIR"] = folder
             try:
@@ -199,6 +201,7 @@ class Tone(unittest.TestCase):
     def test_half_scale(self):
         figures = self.run_tone(0.5)
         self.assertEqual(figures["late_changes"], 0)
+        self.assertEqual(figures["unclocked_changes"], 0)
         self.assertLess(figures["residual_mv"], 2.0)
         self.assertAlmostEqual(figures["amplitude_fs"], 0.5, delta=0.01)
         self.assertAlmostEqual(figures["gain_error_pct"], 0.0, delta=2.0)
@@ -337,9 +340,11 @@ class DcRun(unittest.TestCase):
         value = np.concatenate([[0.0], value])
         rsts = np.where(time < release + 3e-9, 1.8, 0.0)
         icm = np.full(time.size, common)
+        clock_time, clock_value = clock_wave(258, PERIOD, 1.8)
+        latch = np.interp(time - release, clock_time, clock_value)
         with tempfile.TemporaryDirectory() as folder:
             path = write_columns(folder, "dout.txt", time, value, time, rsts, time, icm, time, icm, time, icm,
-                                 time, icm)
+                                 time, icm, time, latch)
             return run_main(dc, ["--wave", path, "--input", str(u if told is None else told), "--vdd", "1.8"],
                             folder)
 
@@ -356,6 +361,8 @@ class DcRun(unittest.TestCase):
         # one flip in the middle of a cycle and one just after the falling edge count two changes each
         figures = self.run_dc(0.5, glitches=(10.3 * PERIOD, 20.5 * PERIOD + 1e-9))
         self.assertEqual(figures["late_changes"], 4)
+        # only the second is outside the comparator clock
+        self.assertEqual(figures["unclocked_changes"], 2)
 
     def test_sign_is_caught(self):
         self.assertAlmostEqual(self.run_dc(0.5, told=-0.5)["dc_error"], 1.0, delta=4 / 256)
