@@ -1,0 +1,478 @@
+# First integrator core: bm_ota1 and bm_sc1 from the sky130 device generators
+
+# Device sizes
+# instance, model, total W, L, fingers (um). The OTA1 pair is drawn as single-finger units, so its
+# finger count is the number of units of each device.
+set ota1_sizes {
+    XMT  pfet_01v8 80  2    4
+    XM1  pfet_01v8 150 2    8
+    XM2  pfet_01v8 150 2    8
+    XMS1 nfet_01v8 30  2    2
+    XMS2 nfet_01v8 30  2    2
+    XMS3 nfet_01v8 30  2    2
+    XMS4 nfet_01v8 30  2    2
+    XMC1 nfet_01v8 30  1    2
+    XMC2 nfet_01v8 30  1    2
+    XMC3 pfet_01v8 45  1    3
+    XMC4 pfet_01v8 45  1    3
+    XMP1 pfet_01v8 40  2    2
+    XMP2 pfet_01v8 40  2    2
+    XS1N nfet_01v8 1   0.15 1
+    XS1P pfet_01v8 1   0.15 1
+    XS2N nfet_01v8 1   0.15 1
+    XS2P pfet_01v8 1   0.15 1
+    XS3N nfet_01v8 1   0.15 1
+    XS3P pfet_01v8 1   0.15 1
+    XS4N nfet_01v8 1   0.15 1
+    XS4P pfet_01v8 1   0.15 1
+    XS5N nfet_01v8 1   0.15 1
+    XS5P pfet_01v8 1   0.15 1
+    XS6N nfet_01v8 1   0.15 1
+    XS6P pfet_01v8 1   0.15 1
+    XS7N nfet_01v8 1   0.15 1
+    XS7P pfet_01v8 1   0.15 1
+    XS8N nfet_01v8 1   0.15 1
+    XS8P pfet_01v8 1   0.15 1
+}
+
+# MIM capacitors: instance, W, L (um)
+set ota1_caps {
+    XCC1 8.5 8.5
+    XCC2 8.5 8.5
+    XCF1 6   6
+    XCF2 6   6
+}
+
+set sc1_sizes {
+    XMINPN  nfet_01v8_lvt 2   0.15 1
+    XMINPP  pfet_01v8_lvt 4   0.35 1
+    XDINPNA nfet_01v8_lvt 1   0.15 1
+    XDINPNB nfet_01v8_lvt 1   0.15 1
+    XDINPPA pfet_01v8_lvt 2   0.35 1
+    XDINPPB pfet_01v8_lvt 2   0.35 1
+    XMDPPN  nfet_01v8_lvt 4   0.15 1
+    XMDPPP  pfet_01v8_lvt 8   0.35 1
+    XMDNPN  nfet_01v8_lvt 4   0.15 1
+    XMDNPP  pfet_01v8_lvt 8   0.35 1
+    XMTVPN  nfet_01v8_lvt 1   0.15 1
+    XMTVPP  pfet_01v8_lvt 1   0.35 1
+    XDTVPNA nfet_01v8_lvt 0.5 0.15 1
+    XDTVPNB nfet_01v8_lvt 0.5 0.15 1
+    XDTVPPA pfet_01v8_lvt 0.5 0.35 1
+    XDTVPPB pfet_01v8_lvt 0.5 0.35 1
+    XMTSPN  nfet_01v8_lvt 8   0.15 1
+    XMTSPP  pfet_01v8_lvt 8   0.35 1
+    XDTSPNA nfet_01v8_lvt 4   0.15 1
+    XDTSPNB nfet_01v8_lvt 4   0.15 1
+    XDTSPPA pfet_01v8_lvt 4   0.35 1
+    XDTSPPB pfet_01v8_lvt 4   0.35 1
+    XMRSPN  nfet_01v8_lvt 2   0.15 1
+    XMRSPP  pfet_01v8_lvt 4   0.35 1
+    XDRSPNA nfet_01v8_lvt 1   0.15 1
+    XDRSPNB nfet_01v8_lvt 1   0.15 1
+    XDRSPPA pfet_01v8_lvt 2   0.35 1
+    XDRSPPB pfet_01v8_lvt 2   0.35 1
+    XMINNN  nfet_01v8_lvt 2   0.15 1
+    XMINNP  pfet_01v8_lvt 4   0.35 1
+    XDINNNA nfet_01v8_lvt 1   0.15 1
+    XDINNNB nfet_01v8_lvt 1   0.15 1
+    XDINNPA pfet_01v8_lvt 2   0.35 1
+    XDINNPB pfet_01v8_lvt 2   0.35 1
+    XMDPNN  nfet_01v8_lvt 4   0.15 1
+    XMDPNP  pfet_01v8_lvt 8   0.35 1
+    XMDNNN  nfet_01v8_lvt 4   0.15 1
+    XMDNNP  pfet_01v8_lvt 8   0.35 1
+    XMTVNN  nfet_01v8_lvt 1   0.15 1
+    XMTVNP  pfet_01v8_lvt 1   0.35 1
+    XDTVNNA nfet_01v8_lvt 0.5 0.15 1
+    XDTVNNB nfet_01v8_lvt 0.5 0.15 1
+    XDTVNPA pfet_01v8_lvt 0.5 0.35 1
+    XDTVNPB pfet_01v8_lvt 0.5 0.35 1
+    XMTSNN  nfet_01v8_lvt 8   0.15 1
+    XMTSNP  pfet_01v8_lvt 8   0.35 1
+    XDTSNNA nfet_01v8_lvt 4   0.15 1
+    XDTSNNB nfet_01v8_lvt 4   0.15 1
+    XDTSNPA pfet_01v8_lvt 4   0.35 1
+    XDTSNPB pfet_01v8_lvt 4   0.35 1
+    XMRSNN  nfet_01v8_lvt 2   0.15 1
+    XMRSNP  pfet_01v8_lvt 4   0.35 1
+    XDRSNNA nfet_01v8_lvt 1   0.15 1
+    XDRSNNB nfet_01v8_lvt 1   0.15 1
+    XDRSNPA pfet_01v8_lvt 2   0.35 1
+    XDRSNPB pfet_01v8_lvt 2   0.35 1
+    XMRSHN  nfet_01v8_lvt 2   0.15 1
+    XMRSHP  pfet_01v8_lvt 4   0.35 1
+    XDRSHNA nfet_01v8_lvt 1   0.15 1
+    XDRSHNB nfet_01v8_lvt 1   0.15 1
+    XDRSHPA pfet_01v8_lvt 2   0.35 1
+    XDRSHPB pfet_01v8_lvt 2   0.35 1
+    XMRSUM  nfet_01v8_lvt 1   0.15 1
+    XMRCMP  nfet_01v8_lvt 1   0.15 1
+    XMRCMN  nfet_01v8_lvt 1   0.15 1
+    XMRXN   nfet_01v8_lvt 2   0.15 1
+    XMRXP   pfet_01v8_lvt 4   0.35 1
+}
+
+# Cs1 and Ci1 unit (um)
+set sc1_unit 27.24
+
+# Geometry of the generated devices
+# Offsets below follow the generator's rule set (sky130A.tcl), so a pin lands on its contact.
+set pitch_track 1.0
+set track_width 0.4
+set strap_width 0.28
+set group_gap 2.0
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return [format "%.3fum" [grid $value]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc centred_box {x y size} {
+    set half [expr {$size / 2.0}]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+}
+
+# via1 whose metal 1 grows along the given direction, so that it clears its neighbours
+proc via1_at {x y m1_direction} {
+    centred_box $x $y 0.26
+    paint via1
+    if {$m1_direction eq "horizontal"} {
+        rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    }
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc via2_at {x y} {
+    centred_box $x $y 0.28
+    sky130::via2_draw
+}
+
+proc via3_at {x y} {
+    centred_box $x $y 0.32
+    sky130::via3_draw
+}
+
+# MOS geometry: finger pitch, ring size and pin offsets from the device centre
+proc mos_geometry {model w l nf} {
+    if {[string match pfet* $model]} {
+        set gate_to_polycont 0.32
+    } else {
+        set gate_to_polycont 0.275
+    }
+    set leff $l
+    if {$nf > 1 && $l < 0.185} {set leff 0.185}
+    set pitch [expr {$leff + 0.29}]
+    set core_x [expr {($nf - 1) * $pitch + $leff + 0.58}]
+    set core_y [expr {$w + 2 * ($gate_to_polycont + 0.165)}]
+    set ring_x [expr {$core_x + 0.85}]
+    set ring_y [expr {$core_y + 0.69}]
+    return [dict create pitch $pitch ring_x $ring_x ring_y $ring_y \
+        half_x [expr {$ring_x / 2 + 0.265}] half_y [expr {$ring_y / 2 + 0.265}] \
+        gate_y [expr {-($w / 2.0 + $gate_to_polycont)}] sd_y [expr {$w / 2.0 - 0.2}]]
+}
+
+# Layout state of the cell being drawn
+proc reset_cell {} {
+    global pins row_right row_half caps_placed
+    set pins {}
+    set row_right 0.0
+    set row_half 0.0
+    set caps_placed {}
+}
+
+proc add_pin {net channel x y kind} {
+    global pins
+    lappend pins [list $net $channel [grid $x] [grid $y] $kind]
+}
+
+# One MOSFET at centre (x, 0); nets in schematic order d g s b
+proc place_mos {model w l nf x nets} {
+    global row_half
+    set geometry [mos_geometry $model $w $l $nf]
+    dict with geometry {}
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+        w $w l $l nf $nf m 1 guard 1 viagl 100 topc 1 botc 1]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [um $x] 0um
+    lassign $nets drain gate source body
+    for {set k 0} {$k <= $nf} {incr k} {
+        set bar_x [expr {$x - $nf * $pitch / 2.0 + $k * $pitch}]
+        add_pin [expr {$k % 2 ? $source : $drain}] top $bar_x $sd_y m1
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set gate_x [expr {$x - ($nf - 1) * $pitch / 2.0 + $k * $pitch}]
+        add_pin $gate bottom $gate_x $gate_y gate
+
+        # The unused top gate contact of a short device is below the metal 1 minimum area.
+        rect m1 [expr {$gate_x - 0.2}] [expr {-$gate_y - 0.115}] [expr {$gate_x + 0.2}] [expr {-$gate_y + 0.115}]
+    }
+    add_pin $body top [expr {$x - $ring_x / 2.0}] [expr {$ring_y / 2.0 - 0.4}] m1
+    set row_half [expr {max($row_half, $half_y)}]
+    return $half_x
+}
+
+# Places devices left to right from row_right; each item is {model w l nf nets}
+proc place_group {items} {
+    global row_right group_gap
+    if {$row_right != 0.0} {
+        set row_right [expr {$row_right + $group_gap}]
+    }
+    foreach item $items {
+        lassign $item model w l nf nets
+        set half_x [dict get [mos_geometry $model $w $l $nf] half_x]
+        set x [grid [expr {$row_right + $half_x}]]
+        place_mos $model $w $l $nf $x $nets
+        set row_right [expr {$x + $half_x}]
+    }
+}
+
+# MIM capacitor with its centre at (x, y); top plate first
+proc place_mim {w l x y top bottom} {
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [um $x] [um $y]
+    add_pin $top top [expr {$x - 0.73}] [expr {$y - $l / 2.0 + 0.3}] m4
+    add_pin $bottom top [expr {$x + $w / 2.0 + 0.67}] [expr {$y - $l / 2.0}] m4
+}
+
+# Channel wiring: every pin is strapped to a metal 3 track of its net above or below the row.
+# Metal 2 straps come from the devices, metal 4 stubs from the capacitors.
+proc track_nets {channel} {
+    global pins
+    set nets {}
+    foreach pin $pins {
+        lassign $pin net pin_channel
+        if {$pin_channel eq $channel && [lsearch -exact $nets $net] < 0} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+proc route {order} {
+    global pins row_half row_right pitch_track track_width strap_width tracks
+    set top_nets [track_nets top]
+    set bottom_nets [track_nets bottom]
+
+    # track order: given nets first, the rest as found
+    set tracks [dict create]
+    foreach channel {top bottom} sign {1 -1} {
+        set nets [set ${channel}_nets]
+        set ordered {}
+        foreach net $order {
+            if {[lsearch -exact $nets $net] >= 0} {lappend ordered $net}
+        }
+        foreach net $nets {
+            if {[lsearch -exact $ordered $net] < 0} {lappend ordered $net}
+        }
+        set index 0
+        foreach net $ordered {
+            set y [grid [expr {$sign * ($row_half + 1.5 + $index * $pitch_track)}]]
+            dict set tracks $channel $net [list $y 1e9 -1e9]
+            incr index
+        }
+    }
+
+    # bridges for nets on both sides of the row
+    set bridge_x [expr {$row_right + 1.5}]
+    foreach net $bottom_nets {
+        if {[lsearch -exact $top_nets $net] < 0} continue
+        set y_top [lindex [dict get $tracks top $net] 0]
+        set y_bottom [lindex [dict get $tracks bottom $net] 0]
+        rect m2 [expr {$bridge_x - $strap_width / 2}] $y_bottom [expr {$bridge_x + $strap_width / 2}] $y_top
+        via2_at $bridge_x $y_top
+        via2_at $bridge_x $y_bottom
+        extend_track top $net $bridge_x
+        extend_track bottom $net $bridge_x
+        set bridge_x [expr {$bridge_x + 1.0}]
+    }
+
+    # straps
+    set used {}
+    foreach pin $pins {
+        lassign $pin net channel x y kind
+        set y_track [lindex [dict get $tracks $channel $net] 0]
+        extend_track $channel $net $x
+        switch $kind {
+            m1 - gate {
+                set key "$channel/m2/$x"
+                if {[lsearch -exact $used $key] >= 0} {error "two straps at x = $x"}
+                lappend used $key
+                via1_at $x $y [expr {$kind eq "gate" ? "horizontal" : "vertical"}]
+                rect m2 [expr {$x - $strap_width / 2}] $y [expr {$x + $strap_width / 2}] $y_track
+                via2_at $x $y_track
+            }
+            m4 {
+                rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y_track
+                via3_at $x $y_track
+            }
+        }
+    }
+
+    # tracks
+    dict for {channel nets} $tracks {
+        dict for {net track} $nets {
+            lassign $track y x_min x_max
+            rect m3 [expr {$x_min - 0.5}] [expr {$y - $track_width / 2}] \
+                [expr {$x_max + 0.5}] [expr {$y + $track_width / 2}]
+        }
+    }
+}
+
+proc extend_track {channel net x} {
+    global tracks
+    lassign [dict get $tracks $channel $net] y x_min x_max
+    dict set tracks $channel $net [list $y [expr {min($x_min, $x)}] [expr {max($x_max, $x)}]]
+}
+
+# Port labels on metal 3, at the left end of each port's track, in schematic order
+proc label_ports {ports} {
+    global tracks track_width
+    set index 1
+    foreach port $ports {
+        set found 0
+        foreach channel {top bottom} {
+            if {![dict exists $tracks $channel $port]} continue
+            lassign [dict get $tracks $channel $port] y x_min
+            set x [expr {$x_min - 0.5}]
+            box values [um $x] [um [expr {$y - $track_width / 2}]] [um [expr {$x + 0.4}]] [um [expr {$y + $track_width / 2}]]
+            label $port FreeSans 0.2um 0 0 0 c met3
+            port make $index
+            set found 1
+            break
+        }
+        if {!$found} {error "port $port has no wire"}
+        incr index
+    }
+}
+
+proc sizes_of {table instance} {
+    set at [lsearch -exact $table $instance]
+    if {$at < 0} {error "no size for $instance"}
+    return [lrange $table [expr {$at + 1}] [expr {$at + 4}]]
+}
+
+# Builds a row item from the size table: {model w_finger l nf nets}
+proc device {table instance nets} {
+    lassign [sizes_of $table $instance] model w l nf
+    return [list $model [expr {double($w) / $nf}] $l $nf $nets]
+}
+
+# ---------------------------------------------------------------- bm_ota1
+
+proc draw_ota1 {} {
+    global ota1_sizes ota1_caps row_right row_half pitch_track
+
+    reset_cell
+    cellname create bm_ota1
+    load bm_ota1
+
+    # nmos sinks, cascodes and CMFB switches
+    set items {}
+    foreach {instance nets} {
+        XMS1 {foldp vbn vss vss}
+        XMS3 {foldp cmgate vss vss}
+        XMS4 {foldn cmgate vss vss}
+        XMS2 {foldn vbn vss vss}
+        XMC1 {outp vbnc foldp vss}
+        XMC2 {outn vbnc foldn vss}
+        XS1N {flyoutp phi1 vocm vss}
+        XS2N {flygatep phi1 vbn vss}
+        XS3N {flyoutn phi1 vocm vss}
+        XS4N {flygaten phi1 vbn vss}
+        XS5N {flyoutp phi2 outp vss}
+        XS6N {flygatep phi2 cmfb vss}
+        XS7N {flyoutn phi2 outn vss}
+        XS8N {flygaten phi2 cmfb vss}
+    } {
+        lappend items [device $ota1_sizes $instance $nets]
+    }
+    place_group $items
+
+    # pmos sources, cascodes and CMFB switches
+    set items {}
+    foreach {instance nets} {
+        XMP1 {topp vbp vdd vdd}
+        XMT  {tail vbp vdd vdd}
+        XMP2 {topn vbp vdd vdd}
+        XMC3 {outp vbpc topp vdd}
+        XMC4 {outn vbpc topn vdd}
+        XS1P {flyoutp phi1b vocm vdd}
+        XS2P {flygatep phi1b vbn vdd}
+        XS3P {flyoutn phi1b vocm vdd}
+        XS4P {flygaten phi1b vbn vdd}
+        XS5P {flyoutp phi2b outp vdd}
+        XS6P {flygatep phi2b cmfb vdd}
+        XS7P {flyoutn phi2b outn vdd}
+        XS8P {flygaten phi2b cmfb vdd}
+    } {
+        lappend items [device $ota1_sizes $instance $nets]
+    }
+    place_group $items
+
+    # Input pair in its own well on tail: units in A B B A order, mirrored about the centre,
+    # with a dummy unit at each end whose every terminal is on tail.
+    lassign [sizes_of $ota1_sizes XM1] model w l units
+    lassign [sizes_of $ota1_sizes XM2] model2 w2 l2 units2
+    if {$w != $w2 || $l != $l2 || $units != $units2 || $model ne $model2} {
+        error "XM1 and XM2 must match"
+    }
+    set unit_w [expr {double($w) / $units}]
+    set a [list $model $unit_w $l 1 {foldn inp tail tail}]
+    set b [list $model $unit_w $l 1 {foldp inn tail tail}]
+    set dummy [list $model $unit_w $l 1 {tail tail tail tail}]
+    set items [list $dummy]
+    for {set k 0} {$k < $units / 2} {incr k} {
+        if {$k % 2} {lappend items $b $a $a $b} else {lappend items $a $b $b $a}
+    }
+    lappend items $dummy
+    place_group $items
+
+    # CMFB capacitors above the top channel
+    set x 4.0
+    set top_tracks [expr {[llength [track_nets top]] + 4}]
+    set cap_bottom [expr {$row_half + 1.5 + $top_tracks * $pitch_track + 2.0}]
+    foreach {instance top bottom} {
+        XCC1 cmfb outp
+        XCF1 flygatep flyoutp
+        XCF2 flygaten flyoutn
+        XCC2 cmfb outn
+    } {
+        set at [lsearch -exact $ota1_caps $instance]
+        lassign [lrange $ota1_caps [expr {$at + 1}] [expr {$at + 2}]] w l
+        set x [expr {$x + $w / 2.0 + 1.0}]
+        place_mim $w $l $x [expr {$cap_bottom + $l / 2.0 + 0.2}] $top $bottom
+        set x [expr {$x + $w / 2.0 + 3.0}]
+    }
+
+    route {vdd vss tail foldp foldn topp topn outp outn cmfb}
+    label_ports {vdd vss inp inn outp outn vocm vbp vbpc vbnc vbn phi1 phi1b phi2 phi2b cmfb cmgate}
+}
+
+# ---------------------------------------------------------------- main
+
+set out_dir build/layout
+file mkdir $out_dir
+snap internal
+
+draw_ota1
+select top cell
+puts "bm_ota1 size [box size]"
+drc catchup
+puts "bm_ota1 Magic DRC: [drc listall count total]"
+gds write $out_dir/bm_ota1.gds
+
+quit -noprompt
