@@ -307,11 +307,13 @@ proc route {order} {
         set y_track [lindex [dict get $tracks $channel $net] 0]
         extend_track $channel $net $x
         switch $kind {
-            m1 - gate {
+            m1 - gate - m2 {
                 set key "$channel/m2/$x"
                 if {[lsearch -exact $used $key] >= 0} {error "two straps at x = $x"}
                 lappend used $key
-                via1_at $x $y [expr {$kind eq "gate" ? "horizontal" : "vertical"}]
+                if {$kind ne "m2"} {
+                    via1_at $x $y [expr {$kind eq "gate" ? "horizontal" : "vertical"}]
+                }
                 rect m2 [expr {$x - $strap_width / 2}] $y [expr {$x + $strap_width / 2}] $y_track
                 via2_at $x $y_track
             }
@@ -462,6 +464,233 @@ proc draw_ota1 {} {
     label_ports {vdd vss inp inn outp outn vocm vbp vbpc vbnc vbn phi1 phi1b phi2 phi2b cmfb cmgate}
 }
 
+# ---------------------------------------------------------------- bm_sc1
+
+# Unit capacitor array. Each name is one unit: IP and IN are Ci1 of the two halves, SP and SN are
+# Cs1, and a ring of dummy units surrounds the twelve. The halves mirror each other about the
+# vertical centre line. Five units in a 3 x 4 array cannot share the centroid of one, so each Ci1
+# centroid sits 0.2 unit pitch from its Cs1, along the rows.
+set sc1_array {
+    {IN IP IN IP}
+    {IP SP SN IN}
+    {IP IN IP IN}
+}
+
+# unit type: top plate net, bottom plate net
+set sc1_unit_nets {
+    IP {sump x1p}
+    IN {sumn x1n}
+    SP {topp botp}
+    SN {topn botn}
+}
+
+proc draw_sc1 {} {
+    global sc1_sizes row_right
+
+    reset_cell
+    cellname create bm_sc1
+    load bm_sc1
+
+    # nmos switches, their dummies and the reset switches
+    set items {}
+    foreach {instance nets} {
+        XMINPN   {inp phi1 botp vss}
+        XDINPNA  {inp phi1b inp vss}
+        XDINPNB  {botp phi1b botp vss}
+        XMDPPN   {botp dacp refp vss}
+        XMDNPN   {botp dacn refn vss}
+        XMTVPN   {topp phi1e vicm vss}
+        XDTVPNA  {topp phi1eb topp vss}
+        XDTVPNB  {vicm phi1eb vicm vss}
+        XMTSPN   {topp phi2e sump vss}
+        XDTSPNA  {topp phi2eb topp vss}
+        XDTSPNB  {sump phi2eb sump vss}
+        XMRSPN   {x2n phi1 crp vss}
+        XDRSPNA  {x2n phi1b x2n vss}
+        XDRSPNB  {crp phi1b crp vss}
+        XMINNN   {inn phi1 botn vss}
+        XDINNNA  {inn phi1b inn vss}
+        XDINNNB  {botn phi1b botn vss}
+        XMDPNN   {botn dacp refn vss}
+        XMDNNN   {botn dacn refp vss}
+        XMTVNN   {topn phi1e vicm vss}
+        XDTVNNA  {topn phi1eb topn vss}
+        XDTVNNB  {vicm phi1eb vicm vss}
+        XMTSNN   {topn phi2e sumn vss}
+        XDTSNNA  {topn phi2eb topn vss}
+        XDTSNNB  {sumn phi2eb sumn vss}
+        XMRSNN   {x2p phi1 crn vss}
+        XDRSNNA  {x2p phi1b x2p vss}
+        XDRSNNB  {crn phi1b crn vss}
+        XMRSHN   {crp phi2 crn vss}
+        XDRSHNA  {crp phi2b crp vss}
+        XDRSHNB  {crn phi2b crn vss}
+        XMRSUM   {sump rsts sumn vss}
+        XMRCMP   {sump rsts vicm vss}
+        XMRCMN   {sumn rsts vicm vss}
+        XMRXN    {x1p rsts x1n vss}
+    } {
+        lappend items [device $sc1_sizes $instance $nets]
+    }
+    place_group $items
+
+    # resonator capacitors, fixed cells of the kit
+    foreach {top bottom} {topp crp topn crn} {
+        set x [expr {$row_right + $::group_gap}]
+        box values 0 0 0 0
+        getcell sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield child 0 0 parent [um [expr {$x + 0.44}]] [um -2.295]
+        set pin_x [expr {$x + 0.44 + 0.77}]
+        add_pin $bottom top $pin_x [expr {-2.295 + 4.43}] m2
+        add_pin $top bottom $pin_x [expr {-2.295 + 0.16}] m2
+        set row_right [expr {$x + 2.42}]
+    }
+
+    # pmos switches and their dummies
+    set items {}
+    foreach {instance nets} {
+        XMINPP   {inp phi1b botp vdd}
+        XDINPPA  {inp phi1 inp vdd}
+        XDINPPB  {botp phi1 botp vdd}
+        XMDPPP   {botp dacpb refp vdd}
+        XMDNPP   {botp dacnb refn vdd}
+        XMTVPP   {topp phi1eb vicm vdd}
+        XDTVPPA  {topp phi1e topp vdd}
+        XDTVPPB  {vicm phi1e vicm vdd}
+        XMTSPP   {topp phi2eb sump vdd}
+        XDTSPPA  {topp phi2e topp vdd}
+        XDTSPPB  {sump phi2e sump vdd}
+        XMRSPP   {x2n phi1b crp vdd}
+        XDRSPPA  {x2n phi1 x2n vdd}
+        XDRSPPB  {crp phi1 crp vdd}
+        XMINNP   {inn phi1b botn vdd}
+        XDINNPA  {inn phi1 inn vdd}
+        XDINNPB  {botn phi1 botn vdd}
+        XMDPNP   {botn dacpb refn vdd}
+        XMDNNP   {botn dacnb refp vdd}
+        XMTVNP   {topn phi1eb vicm vdd}
+        XDTVNPA  {topn phi1e topn vdd}
+        XDTVNPB  {vicm phi1e vicm vdd}
+        XMTSNP   {topn phi2eb sumn vdd}
+        XDTSNPA  {topn phi2e topn vdd}
+        XDTSNPB  {sumn phi2e sumn vdd}
+        XMRSNP   {x2p phi1b crn vdd}
+        XDRSNPA  {x2p phi1 x2p vdd}
+        XDRSNPB  {crn phi1 crn vdd}
+        XMRSHP   {crp phi2b crn vdd}
+        XDRSHPA  {crp phi2 crp vdd}
+        XDRSHPB  {crn phi2 crn vdd}
+        XMRXP    {x1p rstsb x1n vdd}
+    } {
+        lappend items [device $sc1_sizes $instance $nets]
+    }
+    place_group $items
+
+    draw_array
+    route {vdd vss}
+    label_ports {vdd vss inp inn refp refn vicm sump sumn x1p x1n x2p x2n phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb dacp dacpb dacn dacnb rsts rstsb}
+}
+
+# Capacitor array above the top channel of the switch row. Top plates are joined by metal 5 lines
+# over each column, bottom plates by metal 2 lines in the gap left of each column, and both come
+# down to the channel on metal 4. The dummy ring is one net on metal 4, tied to vss.
+proc draw_array {} {
+    global sc1_unit sc1_array sc1_unit_nets row_half pitch_track
+
+    set unit $sc1_unit
+    set pitch_x [expr {$unit + 6.8}]
+    set pitch_y [expr {$unit + 2.3}]
+    set half_plate_x [expr {$unit / 2.0 + 0.93}]
+    set half_plate_y [expr {$unit / 2.0 + 0.2}]
+    set rows [expr {[llength $sc1_array] + 2}]
+    set columns [expr {[llength [lindex $sc1_array 0]] + 2}]
+
+    set top_tracks [expr {[llength [track_nets top]] + 10}]
+    set line_end [expr {$row_half + 1.5 + $top_tracks * $pitch_track + 2.0}]
+    set y0 [expr {$line_end + 2.0 + $half_plate_y}]
+    set x0 [expr {$half_plate_x + 1.0}]
+
+    # units, row 0 at the bottom
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$x0 + $column * $pitch_x}]
+            set y [expr {$y0 + $row * $pitch_y}]
+            set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit l $unit]
+            box values 0 0 0 0
+            getcell $name child 0 0 parent [um $x] [um $y]
+        }
+    }
+
+    # dummy ring: each top plate is tied to its bottom plate strip and to the next dummy
+    set ring {}
+    for {set column 0} {$column < $columns} {incr column} {lappend ring [list 0 $column]}
+    for {set row 1} {$row < $rows} {incr row} {lappend ring [list $row [expr {$columns - 1}]]}
+    for {set column [expr {$columns - 2}]} {$column >= 0} {incr column -1} {lappend ring [list [expr {$rows - 1}] $column]}
+    for {set row [expr {$rows - 2}]} {$row > 0} {incr row -1} {lappend ring [list $row 0]}
+    foreach place $ring {
+        lassign $place row column
+        set x [expr {$x0 + $column * $pitch_x}]
+        set y [expr {$y0 + $row * $pitch_y}]
+        rect m4 [expr {$x + 10.0}] [expr {$y - 0.5}] [expr {$x + $unit / 2.0 + 0.9}] [expr {$y + 0.5}]
+    }
+    foreach from [lrange $ring 0 end-1] to [lrange $ring 1 end] {
+        lassign $from row1 column1
+        lassign $to row2 column2
+        set x1 [expr {$x0 + $column1 * $pitch_x}]
+        set y1 [expr {$y0 + $row1 * $pitch_y}]
+        set x2 [expr {$x0 + $column2 * $pitch_x}]
+        set y2 [expr {$y0 + $row2 * $pitch_y}]
+        if {$row1 == $row2} {
+            rect m4 [expr {min($x1, $x2)}] [expr {$y1 - 0.5}] [expr {max($x1, $x2)}] [expr {$y1 + 0.5}]
+        } else {
+            rect m4 [expr {$x1 - 0.5}] [expr {min($y1, $y2)}] [expr {$x1 + 0.5}] [expr {max($y1, $y2)}]
+        }
+    }
+    add_pin vss top [expr {$x0 - 6.0}] [expr {$y0 - $unit / 2.0 + 0.3}] m4
+
+    # active units: metal 5 top lines over the column, metal 2 bottom lines left of it
+    set array_rows [llength $sc1_array]
+    for {set column 1} {$column < $columns - 1} {incr column} {
+        set x [expr {$x0 + $column * $pitch_x}]
+        set types {}
+        for {set row 1} {$row < $rows - 1} {incr row} {
+            set type [lindex $sc1_array [expr {$array_rows - $row}] [expr {$column - 1}]]
+            if {[lsearch -exact $types $type] < 0} {lappend types $type}
+        }
+        set slot 0
+        foreach type $types {
+            lassign [dict get $sc1_unit_nets $type] top bottom
+            set top_x [expr {$x - 10.0 + $slot * 3.5}]
+            set bottom_x [expr {$x - $half_plate_x - 1.0 - $slot * 1.2}]
+            set highest $line_end
+            for {set row 1} {$row < $rows - 1} {incr row} {
+                if {[lindex $sc1_array [expr {$array_rows - $row}] [expr {$column - 1}]] ne $type} continue
+                set y [expr {$y0 + $row * $pitch_y}]
+                set highest [expr {max($highest, $y)}]
+
+                # Magic allows no via4 over the capacitor contact, so the top plate is
+                # taken out on metal 4 to a via4 in the gap below the unit.
+                set via_y [expr {$y - $unit / 2.0 - 0.88}]
+                rect m4 [expr {$top_x - 0.59}] $via_y [expr {$top_x + 0.59}] [expr {$y - $unit / 2.0 + 0.5}]
+                centred_box $top_x $via_y 1.18
+                sky130::via4_draw
+                rect m3 [expr {$x - $half_plate_x - 3.9}] [expr {$y - 1.0}] [expr {$x - $half_plate_x + 0.1}] [expr {$y + 1.0}]
+                via2_at $bottom_x $y
+            }
+            rect m5 [expr {$top_x - 0.8}] [expr {$line_end - 0.8}] [expr {$top_x + 0.8}] $highest
+            centred_box $top_x $line_end 1.18
+            sky130::via4_draw
+            add_pin $top top $top_x $line_end m4
+
+            rect m2 [expr {$bottom_x - 0.2}] $line_end [expr {$bottom_x + 0.2}] $highest
+            via2_at $bottom_x $line_end
+            rect m3 [expr {$bottom_x - 0.21}] [expr {$line_end - 0.8}] [expr {$bottom_x + 0.21}] $line_end
+            via3_at $bottom_x [expr {$line_end - 0.8}]
+            add_pin $bottom top $bottom_x [expr {$line_end - 0.8}] m4
+            incr slot
+        }
+    }
+}
+
 # ---------------------------------------------------------------- main
 
 set out_dir build/layout
@@ -474,5 +703,12 @@ puts "bm_ota1 size [box size]"
 drc catchup
 puts "bm_ota1 Magic DRC: [drc listall count total]"
 gds write $out_dir/bm_ota1.gds
+
+draw_sc1
+select top cell
+puts "bm_sc1 size [box size]"
+drc catchup
+puts "bm_sc1 Magic DRC: [drc listall count total]"
+gds write $out_dir/bm_sc1.gds
 
 quit -noprompt

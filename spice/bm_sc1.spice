@@ -107,15 +107,4 @@ XMRCMN sumn rsts vicm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as
 XMRXN x1p rsts x1n vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15 + 4/0.35 lvt: 7.7 kOhm worst at ss cold
 XMRXP x1p rstsb x1n vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ TG partner of the NMOS
 
-* wire loads
-CWBP botp vss 25.5f $ estimated wire load, Cs1 bottom plate
-CWBN botn vss 25.5f $ estimated wire load, Cs1 bottom plate
-CWXP x1p vss 127.5f $ estimated wire load, Ci1 bottom plate
-CWXN x1n vss 127.5f $ estimated wire load, Ci1 bottom plate
-CWTP topp vss 3f $ estimated wire load
-CWTN topn vss 3f $ estimated wire load
-CWSP sump vss 5f $ estimated wire load
-CWSN sumn vss 5f $ estimated wire load
-CWRP crp vss 1f $ estimated wire load
-CWRN crn vss 1f $ estimated wire load
 .ends bm_sc1
