@@ -70,5 +70,13 @@ sndr:
 decim:
 	@echo "decim: the sinc3 decimator and its flow are not built yet" >&2; exit 1
 
-layout lvs pex:
-	@echo "$@: the drawn core (layout/core.tcl) is not built yet" >&2; exit 1
+# drawn core: bm_sc1 and bm_ota1 into build/layout, then Magic's extraction and netgen's match
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := bm_sc1 bm_ota1
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+
+lvs pex: layout
+	$(SIGNOFF) extract signoff/core.toml $(CORE_CELLS)
