@@ -205,3 +205,41 @@ After the matched clock pairs and the KLU solver came in, the DC runs from reset
 cut read at most 0.0078 FS at every corner. tt and ss_hot read 0.0156 FS at most. The summing node
 dips to -0.32 V at ss_cold, and the OTA1 input common mode after the release is 12.3 mV from vicm
 there against 2 mV elsewhere (startup). The cause is not found yet.
+
+Drawn core
+----------
+
+``make layout`` draws ``bm_ota1`` and ``bm_sc1`` from the kit's device generators, each MOSFET in its
+own guard ring, in one row with a metal 3 channel above it (sources, drains, wells, capacitors) and
+one below it (gates). Every pin reaches its track on a metal 2 strap, every capacitor terminal on a
+metal 4 stub, and a net with pins in both channels gets a metal 2 bridge at the end of the row. The
+OTA1 pair is 16 units of 18.75/2 in A B B A B A A B order with a dummy unit at each end, all in one
+well on ``tail``. The twelve 27.24 um MIM units of Cs1 and Ci1 sit in a 3 x 4 array inside a ring of
+18 dummy units. Its two halves mirror each other, and each Ci1 centroid is 0.2 unit pitch from its
+Cs1. Top plates leave on metal 5, bottom plates on metal 2, and the dummy ring is one metal 4 net on
+``vss``.
+
+| Cell | Area (um2) | Wiring capacitance (fF) | DRC | LVS |
+|---|---|---|---|---|
+| bm_ota1 | 12125 | 898 | clean | match |
+| bm_sc1 | 41549 | 1972 | clean | all but the two MOM capacitors, see below |
+
+The figures are from ``signoff run signoff/core.toml`` on the extracted cells. With the layout drawn,
+the estimated wire loads are gone from ``bm_sc1``.
+
+The failures met while drawing:
+
+- The unused top gate contact of a 0.15 um device has 0.067 um2 of metal 1, under the 0.083 um2
+  minimum (met1.6). A 0.40 x 0.23 um metal 1 pad now covers it.
+- Magic refuses a via4 over the MIM contact of a unit, so each top plate is taken out on metal 4 to
+  a via4 in the gap below its unit. The metal 5 line also starts 0.8 um below its last via4, because
+  the via's own metal 5 was narrower than 1.6 um where it stuck out (met5.1).
+- The first OTA1 gain bench read 37.5 dB at tt, because a stray 4 uA sink doubled the current of the
+  ``vbp`` diode. With that fixed it read -36.9 dB at ss_cold, because its DC feedback put the inputs
+  at the output common mode (0.93 V), which leaves the tail no headroom. The inputs now sit at
+  ``vicm`` from a replica of the pair, and a 100 GOhm feedback fixes only the output difference. The
+  gain is 74.4 to 79.5 dB over the four corners (extracted).
+- The lvs check extracts a flattened GDS, in which Magic cannot find the kit's MOM capacitor
+  ``sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield``, because it knows the device only by a property of
+  the kit's cell. The resonator capacitors XCRP and XCRN are therefore missing from the extracted
+  ``bm_sc1``, and the item stands in ``signoff/pending`` as a tool item.
