@@ -219,10 +219,12 @@ well on ``tail``. The twelve 27.24 um MIM units of Cs1 and Ci1 sit in a 3 x 4 ar
 Cs1. Top plates leave on metal 5, bottom plates on metal 2, and the dummy ring is one metal 4 net on
 ``vss``.
 
-| Cell | Area (um2) | Wiring capacitance (fF) | DRC | LVS |
-|---|---|---|---|---|
-| bm_ota1 | 12125 | 898 | clean | match |
-| bm_sc1 | 41549 | 1972 | clean | all but the two MOM capacitors, see below |
+=======  ==========  =======================  =====  ==========================================
+Cell     Area (um2)  Wiring capacitance (fF)  DRC    LVS
+=======  ==========  =======================  =====  ==========================================
+bm_ota1  12125       898                      clean  match
+bm_sc1   41549       1972                     clean  all but the two MOM capacitors, see below
+=======  ==========  =======================  =====  ==========================================
 
 The figures are from ``signoff run signoff/core.toml`` on the extracted cells. With the layout drawn,
 the estimated wire loads are gone from ``bm_sc1``.
