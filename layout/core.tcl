@@ -117,7 +117,7 @@ set sc1_sizes {
 set sc1_unit 27.24
 
 # Geometry of the generated devices
-# Offsets below follow the generator's rule set (sky130A.tcl), so a pin lands on its contact.
+# Offsets below follow the rule set of the kit generator, so a pin lands on its contact.
 set pitch_track 1.0
 set track_width 0.4
 set strap_width 0.28
