@@ -700,6 +700,7 @@ snap internal
 draw_ota1
 select top cell
 puts "bm_ota1 size [box size]"
+drc check
 drc catchup
 puts "bm_ota1 Magic DRC: [drc listall count total]"
 gds write $out_dir/bm_ota1.gds
@@ -707,6 +708,7 @@ gds write $out_dir/bm_ota1.gds
 draw_sc1
 select top cell
 puts "bm_sc1 size [box size]"
+drc check
 drc catchup
 puts "bm_sc1 Magic DRC: [drc listall count total]"
 gds write $out_dir/bm_sc1.gds
