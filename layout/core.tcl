@@ -702,7 +702,7 @@ select top cell
 puts "bm_ota1 size [box size]"
 drc check
 drc catchup
-puts "bm_ota1 Magic DRC: [drc listall count total]"
+puts "bm_ota1 Magic DRC by cell: [drc listall count]"
 gds write $out_dir/bm_ota1.gds
 
 draw_sc1
@@ -710,7 +710,7 @@ select top cell
 puts "bm_sc1 size [box size]"
 drc check
 drc catchup
-puts "bm_sc1 Magic DRC: [drc listall count total]"
+puts "bm_sc1 Magic DRC by cell: [drc listall count]"
 gds write $out_dir/bm_sc1.gds
 
 quit -noprompt
