@@ -44,6 +44,11 @@ rhp sump holdp 1G
 rhn sumn holdn 1G
 rhc cmfb holdc 1G
 
+* The drawn OTA1 comes back from extraction with its devices renumbered, so the tail's saturation
+* voltage is read from a copy of XMT at the same gate, source and drain voltages.
+etail tailcopy 0 xota.tail 0 1
+xtail tailcopy vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=1
+
 .save v(sump) v(sumn) v(cmfb) v(cmgate) v(op) v(on) v(lp) v(ln) v(vdd) v(xota.tail) v(vicm) v(vocm)
 + i(vzp) i(vzn) i(vzc)
 .control
@@ -64,7 +69,7 @@ alter vhc dc = $&sc
 op
 let held_icm = (v(sump) + v(sumn)) / 2
 let out_cm = (v(op) + v(on)) / 2
-let tail_margin = (v(vdd) - v(xota.tail) - @m.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let tail_margin = (v(vdd) - v(xota.tail) - @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 echo "input_cm_v = $&held_icm"
 echo "held_output_cm_v = $&out_cm"
 echo "tail_margin_mv = $&tail_margin"

@@ -26,8 +26,13 @@ vx2p x2p 0 0.9
 vx2n x2n 0 0.9
 
 xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1
+
+* The drawn OTA1 comes back from extraction with its devices renumbered, so the tail's saturation
+* voltage is read from a copy of XMT at the same gate, source and drain voltages.
+etail tailcopy 0 xs.xint1.xota1.tail 0 1
+xtail tailcopy xs.vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=1
 .save v(x1p) v(x1n) v(xs.xint1.sump) v(xs.xint1.sumn) v(vdd) v(xs.xint1.xota1.tail) v(xs.rsts)
-+ @m.xs.xint1.xota1.xmt.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 
 * x1 from the end of the first phase 1 after the release, which holds the kick of the reset switches,
 * to the end of the phase 2 that follows, for each sign and phase length
@@ -49,7 +54,7 @@ meas tran x1nstop find v(x1n) at=$&stop
 meas tran sumlowp min v(xs.xint1.sump) from=$&start to=$&stop
 meas tran sumlown min v(xs.xint1.sumn) from=$&start to=$&stop
 let step = x1pstop - x1nstop - x1pstart + x1nstart
-let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xs.xint1.xota1.xmt.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 meas tran tail_low min margin from=$&start to=$&stop
 
 alterparam sign = 1
@@ -67,7 +72,7 @@ meas tran x1nstop find v(x1n) at=$&stop
 meas tran sumlowp min v(xs.xint1.sump) from=$&start to=$&stop
 meas tran sumlown min v(xs.xint1.sumn) from=$&start to=$&stop
 let step = x1pstop - x1nstop - x1pstart + x1nstart
-let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xs.xint1.xota1.xmt.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 meas tran tail_low min margin from=$&start to=$&stop
 
 alterparam sign = -1
@@ -85,7 +90,7 @@ meas tran x1nstop find v(x1n) at=$&stop
 meas tran sumlowp min v(xs.xint1.sump) from=$&start to=$&stop
 meas tran sumlown min v(xs.xint1.sumn) from=$&start to=$&stop
 let step = x1pstop - x1nstop - x1pstart + x1nstart
-let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xs.xint1.xota1.xmt.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 meas tran tail_low min margin from=$&start to=$&stop
 
 alterparam sign = -1
@@ -103,7 +108,7 @@ meas tran x1nstop find v(x1n) at=$&stop
 meas tran sumlowp min v(xs.xint1.sump) from=$&start to=$&stop
 meas tran sumlown min v(xs.xint1.sumn) from=$&start to=$&stop
 let step = x1pstop - x1nstop - x1pstart + x1nstart
-let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xs.xint1.xota1.xmt.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 meas tran tail_low min margin from=$&start to=$&stop
 
 * residual against the long phase, lowest summing node in the normal one, for each sign

@@ -38,7 +38,9 @@ XDRSPNA x2n phi1b x2n vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as
 XDRSPNB crp phi1b crp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
 XDRSPPA x2n phi1 x2n vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
 XDRSPPB crp phi1 crp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
-XCRP topp crp vss sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield $ 4.4 fF
+* The metal 3 plate, the one with the larger parasitic, goes on crp. The x2 switch drives it in
+* phase 1 and the plate short shares it evenly in phase 2, so it moves no charge into sump.
+XCRP topp crp sky130_fd_pr__cap_mim_m3_1 W=1.33 L=1.33 $ 4.38 fF at tt, top plate on topp
 
 * input branch n
 XMINNN inn phi1 botn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15 + 4/0.35 lvt: 7.7 kOhm worst at ss cold
@@ -76,7 +78,7 @@ XDRSNNA x2p phi1b x2p vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as
 XDRSNNB crn phi1b crn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
 XDRSNPA x2p phi1 x2p vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
 XDRSNPB crn phi1 crn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
-XCRN topn crn vss sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield $ 4.4 fF
+XCRN topn crn sky130_fd_pr__cap_mim_m3_1 W=1.33 L=1.33 $ as XCRP, metal 3 plate on crn
 
 * resonator plate short
 XMRSHN crp phi2 crn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15 + 4/0.35 lvt: 7.7 kOhm worst, 4.4 fF load
