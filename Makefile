@@ -53,7 +53,7 @@ check:
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "=== signoff run $$config"; \
@@ -75,8 +75,13 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CELLS := bm_sc1 bm_ota1
 
+# Old GDS files go first, so a Magic run that writes nothing can't leave them standing.
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+	rm -f $(CORE_CELLS:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	@for cell in $(CORE_CELLS); do \
+		test -s build/layout/$$cell.gds || { echo "layout: Magic wrote no build/layout/$$cell.gds" >&2; exit 1; }; \
+	done
 
 lvs pex: layout
 	$(SIGNOFF) extract signoff/core.toml $(CORE_CELLS)

@@ -113,6 +113,12 @@ set sc1_sizes {
     XMRXP   pfet_01v8_lvt 4   0.35 1
 }
 
+# resonator capacitors: instance, W, L (um)
+set sc1_caps {
+    XCRP 1.33 1.33
+    XCRN 1.33 1.33
+}
+
 # Cs1 and Ci1 unit (um)
 set sc1_unit 27.24
 
@@ -248,6 +254,25 @@ proc place_mim {w l x y top bottom} {
     add_pin $bottom top [expr {$x + $w / 2.0 + 0.67}] [expr {$y - $l / 2.0}] m4
 }
 
+# MIM capacitor below the generator's 2 um minimum, drawn by hand in the switch row with its centre
+# at (x, 0). The generator would round it up to 2 x 2 um, twice the capacitance. The metal 3
+# plate runs on to the right to a via2, clear of the capacitor, and both plates go to the top
+# channel, the bottom on a metal 2 strap and the top on a metal 4 stub from its contact.
+proc place_small_mim {w l x top bottom} {
+    set half_w [expr {$w / 2.0}]
+    set half_l [expr {$l / 2.0}]
+    rect m3 [expr {$x - $half_w - 0.2}] [expr {-$half_l - 0.2}] [expr {$x + $half_w + 0.9}] [expr {$half_l + 0.2}]
+    rect mimcap [expr {$x - $half_w}] [expr {-$half_l}] [expr {$x + $half_w}] $half_l
+    centred_box $x 0 0.32
+    paint mimcc
+    rect m4 [expr {$x - 0.21}] -0.21 [expr {$x + 0.21}] 0.21
+    set via_x [expr {$x + $half_w + 0.55}]
+    via2_at $via_x 0
+    add_pin $bottom top $via_x 0 m2
+    add_pin $top top $x 0 m4
+    return [expr {$x + $half_w + 0.9}]
+}
+
 # Channel wiring: every pin is strapped to a metal 3 track of its net above or below the row.
 # Metal 2 straps come from the devices, metal 4 stubs from the capacitors.
 proc track_nets {channel} {
@@ -302,6 +327,7 @@ proc route {order} {
 
     # straps
     set used {}
+    set stubs {}
     foreach pin $pins {
         lassign $pin net channel x y kind
         set y_track [lindex [dict get $tracks $channel $net] 0]
@@ -318,6 +344,15 @@ proc route {order} {
                 via2_at $x $y_track
             }
             m4 {
+                set low [expr {min($y, $y_track)}]
+                set high [expr {max($y, $y_track)}]
+                foreach stub $stubs {
+                    lassign $stub other_x other_low other_high
+                    if {abs($other_x - $x) < 0.8 && $low < $other_high + 0.4 && $high > $other_low - 0.4} {
+                        error "metal 4 stubs of $net at x = $x and at x = $other_x overlap"
+                    }
+                }
+                lappend stubs [list $x $low $high]
                 rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y_track
                 via3_at $x $y_track
             }
@@ -340,10 +375,12 @@ proc extend_track {channel net x} {
     dict set tracks $channel $net [list $y [expr {min($x_min, $x)}] [expr {max($x_max, $x)}]]
 }
 
-# Port labels on metal 3, at the left end of each port's track, in schematic order
+# Port labels on metal 3, at the left end of each port's track, in schematic order, then the
+# labels of the inner nets
 proc label_ports {ports} {
     global tracks track_width
     set index 1
+    set labelled {}
     foreach port $ports {
         set found 0
         foreach channel {top bottom} {
@@ -358,6 +395,19 @@ proc label_ports {ports} {
         }
         if {!$found} {error "port $port has no wire"}
         incr index
+    }
+
+    # Inner nets carry their schematic names too, for the benches that probe them in the
+    # extracted netlist.
+    foreach channel {top bottom} {
+        dict for {net track} [dict get $tracks $channel] {
+            if {[lsearch -exact $ports $net] >= 0 || [lsearch -exact $labelled $net] >= 0} continue
+            lassign $track y x_min
+            set x [expr {$x_min - 0.5}]
+            box values [um $x] [um [expr {$y - $track_width / 2}]] [um [expr {$x + 0.4}]] [um [expr {$y + $track_width / 2}]]
+            label $net FreeSans 0.2um 0 0 0 c met3
+            lappend labelled $net
+        }
     }
 }
 
@@ -485,7 +535,7 @@ set sc1_unit_nets {
 }
 
 proc draw_sc1 {} {
-    global sc1_sizes row_right
+    global sc1_sizes sc1_caps row_right
 
     reset_cell
     cellname create bm_sc1
@@ -534,15 +584,11 @@ proc draw_sc1 {} {
     }
     place_group $items
 
-    # resonator capacitors, fixed cells of the kit
-    foreach {top bottom} {topp crp topn crn} {
-        set x [expr {$row_right + $::group_gap}]
-        box values 0 0 0 0
-        getcell sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield child 0 0 parent [um [expr {$x + 0.44}]] [um -2.295]
-        set pin_x [expr {$x + 0.44 + 0.77}]
-        add_pin $bottom top $pin_x [expr {-2.295 + 4.43}] m2
-        add_pin $top bottom $pin_x [expr {-2.295 + 0.16}] m2
-        set row_right [expr {$x + 2.42}]
+    # resonator capacitors
+    foreach {instance top bottom} {XCRP topp crp XCRN topn crn} {
+        lassign [sizes_of $sc1_caps $instance] w l
+        set x [expr {$row_right + $::group_gap + 1.5 + $w / 2.0 + 0.2}]
+        set row_right [place_small_mim $w $l $x $top $bottom]
     }
 
     # pmos switches and their dummies
@@ -693,24 +739,27 @@ proc draw_array {} {
 
 # ---------------------------------------------------------------- main
 
-set out_dir build/layout
-file mkdir $out_dir
-snap internal
+# Magic reports a script error and still exits with 0, so every step runs under catch and an error
+# ends Magic with status 1.
+proc write_cell {draw name out_dir} {
+    $draw
+    select top cell
+    puts "$name size [box size]"
+    drc check
+    drc catchup
+    puts "$name Magic DRC by cell: [drc listall count]"
+    gds write $out_dir/$name.gds
+}
 
-draw_ota1
-select top cell
-puts "bm_ota1 size [box size]"
-drc check
-drc catchup
-puts "bm_ota1 Magic DRC by cell: [drc listall count]"
-gds write $out_dir/bm_ota1.gds
-
-draw_sc1
-select top cell
-puts "bm_sc1 size [box size]"
-drc check
-drc catchup
-puts "bm_sc1 Magic DRC by cell: [drc listall count]"
-gds write $out_dir/bm_sc1.gds
+if {[catch {
+    set out_dir build/layout
+    file mkdir $out_dir
+    snap internal
+    write_cell draw_ota1 bm_ota1 $out_dir
+    write_cell draw_sc1 bm_sc1 $out_dir
+} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
 
 quit -noprompt
