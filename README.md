@@ -36,8 +36,8 @@ input. Every block is hand-written SPICE on the kit's devices.
 
 Every figure below is from the schematic: ngspice on the hand-written cells with estimated wire
 loads, at the corners of the specification (tt 1.8 V 27 C, ss_hot 1.62 V 85 C, ss_cold 1.62 V
--40 C, ff_cold 1.98 V -40 C). None is from an extracted layout or from the model, which do not exist
-yet. The runs are marked CI for `bash .ci/run` on a clean clone of commit d6c62eb (the benches and
+-40 C, ff_cold 1.98 V -40 C). None is from the extracted layout of the first integrator, whose
+figures at tt are compared in the design notes, or from the model, which does not exist yet. The runs are marked CI for `bash .ci/run` on a clean clone of commit d6c62eb (the benches and
 cells of this commit, apart from a keyword in the bench clock that stopped the DC runs), sim for a
 `signoff sim` of the named bench on this commit. The noise figure is an estimate from `.noise` in both phases, because
 ngspice has no periodic noise analysis.
@@ -89,9 +89,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/
 FAIL. `make corners`, `make crossed`, `make mismatch` and `make ron` run what stays out of CI and
 record their output in `doc/records/`. `make crossed` runs the short benches of every block at the
 corners of `benches/crossed.toml`, which cross process, supply, temperature and the passives beyond
-the four locked corners. `make sndr`,
-`make decim`, `make plainswitch`, `make layout`, `make lvs` and `make pex` belong to parts that are
-not built yet and fail with a one-line reason.
+the four locked corners. `make layout` draws `bm_sc1` and `bm_ota1` into `build/layout`, and
+`make lvs` and `make pex` extract and match them. `make signoff` and `make check` build the layout
+first, because the benches of `signoff/modulator.toml` simulate its extracted netlist. `make sndr`,
+`make decim` and `make plainswitch` belong to parts that are not built yet and fail with a one-line
+reason.
 
 ## Where things are
 
@@ -104,5 +106,5 @@ not built yet and fail with a one-line reason.
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and the CI time budget |
 
-Not built yet, and listed in `signoff/pending`: the drawn first integrator, the real-number model,
+Not built yet, and listed in `signoff/pending`: the real-number model,
 the sinc3 decimator and its flow, the datasheet, and the faults that come with those parts.
