@@ -217,14 +217,17 @@ OTA1 pair is 16 units of 18.75/2 in A B B A B A A B order with a dummy unit at e
 well on ``tail``. The twelve 27.24 um MIM units of Cs1 and Ci1 sit in a 3 x 4 array inside a ring of
 18 dummy units. Its two halves mirror each other, and each Ci1 centroid is 0.2 unit pitch from its
 Cs1. Top plates leave on metal 5, bottom plates on metal 2, and the dummy ring is one metal 4 net on
-``vss``.
+``vss``. The two resonator capacitors are 1.33 um square MIM capacitors in the switch row, between
+the NMOS and PMOS groups. Both their plates go to the upper channel. Every track carries a label
+with its schematic net name, so the benches can probe inner nets such as ``topp`` and ``tail`` in
+the extracted netlist.
 
-=======  ==========  =======================  =====  ==========================================
+=======  ==========  =======================  =====  =====
 Cell     Area (um2)  Wiring capacitance (fF)  DRC    LVS
-=======  ==========  =======================  =====  ==========================================
+=======  ==========  =======================  =====  =====
 bm_ota1  12125       898                      clean  match
-bm_sc1   41549       1972                     clean  all but the two MOM capacitors, see below
-=======  ==========  =======================  =====  ==========================================
+bm_sc1   41148       1939                     clean  match
+=======  ==========  =======================  =====  =====
 
 The figures are from ``signoff run signoff/core.toml`` on the extracted cells. With the layout drawn,
 the estimated wire loads are gone from ``bm_sc1``.
@@ -243,5 +246,63 @@ The failures met while drawing:
   gain is 74.4 to 79.5 dB over the four corners (extracted).
 - The lvs check extracts a flattened GDS, in which Magic cannot find the kit's MOM capacitor
   ``sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield``, because it knows the device only by a property of
-  the kit's cell. The resonator capacitors XCRP and XCRN are therefore missing from the extracted
-  ``bm_sc1``, and the item stands in ``signoff/pending`` as a tool item.
+  the kit's cell. The resonator capacitors XCRP and XCRN were therefore missing from the extracted
+  ``bm_sc1``. They are now MIM capacitors (``sky130_fd_pr__cap_mim_m3_1``), which Magic extracts from
+  the capm layer alone. The model gives 2 fF/um2 on W and L each grown by 0.15 um at tt, so 1.33 x
+  1.33 um gives 4.38 fF against 4.37 fF for the MOM device. The metal 3 plate is on ``crp`` and
+  ``crn``. The x2 switches drive it in phase 1 and the plate short shares it evenly in phase 2, so
+  its larger parasitic puts no charge on the summing node.
+- The kit's MIM generator rounds W and L up to 2 um, which would double Cr, although the design rule
+  (capm.1) allows 1 um. ``layout/core.tcl`` therefore paints the two small capacitors itself: the capm
+  rectangle, one 0.32 um contact to metal 4, and a metal 3 plate 0.2 um larger that runs on to a
+  via2 clear of the capacitor.
+- The metal 4 stub of the XCRP top plate landed 0.4 um from the stub of a Cs1 top-plate line on the
+  same track, and their two via3 would have sat closer than the via spacing. The script now stops on
+  any two metal 4 stubs that come that close, and the resonator capacitors sit 1.5 um further right.
+- Magic reports an error in its script and still exits with status 0, so a broken ``make layout``
+  could leave the old GDS files in place for the checks. The script now runs under
+  ``catch`` and exits with status 1, and the make target deletes the old GDS files first and checks
+  that both new ones were written. ``make signoff``, and so ``make check``, build the layout first.
+- The loop1 and settling benches read the saturation voltage of the OTA1 tail device as
+  ``@m.xota.xmt...[vdsat]``. The extracted netlist renumbers its devices, so that probe does not
+  exist there. Both benches now read it from a copy of XMT in the bench, with its gate on ``vbp``
+  and its drain driven to the voltage of ``tail`` by a controlled source. On the schematic at tt it
+  gives exactly the old figure (147.34 mV in loop1).
+- The resonator fault swapped the x2 inputs of the resonator switches in the schematic alone. Once
+  ``signoff/modulator.toml`` takes the drawn ``bm_sc1``, the resonator bench simulates the
+  extracted cell, which would not carry the swap, and the changed schematic would no longer match
+  the drawing. The patch now swaps the same nets in ``layout/core.tcl`` too, and the fault rebuilds
+  the layout.
+
+Extracted core in the modulator benches
+---------------------------------------
+
+Every bench of ``signoff/modulator.toml`` that holds ``bm_sc1`` or ``bm_ota1`` now simulates their
+extracted netlists (C only). The other cells stay schematics. The table compares the two at tt
+(``signoff sim signoff/modulator.toml BENCH --corner tt``, once with ``--schematic``). The offset
+figure is a single run without mismatch.
+
+==============================================  =========  =========
+Figure (bench)                                  Schematic  Extracted
+==============================================  =========  =========
+Resonator g (resonator)                         0.000436   0.000377
+Settling residual, worse sign (settling)        0.0143 %   0.0080 %
+Lowest summing node (settling)                  -0.093 V   0.022 V
+OTA1 phase margin (loop1)                       81.8 deg   82.4 deg
+OTA1 common-mode phase margin (loop1)           87.9 deg   89.0 deg
+OTA1 crossover (loop1)                          14.3 MHz   11.6 MHz
+OTA1 tail margin, held phase 2 (loop1)          147.3 mV   128.9 mV
+Clocked output common-mode error (loop1)        21.3 mV    26.2 mV
+Input-referred offset, no mismatch (offset)     -0.088 mV  -0.093 mV
+In-band noise at 85 C (noise)                   14.9 uV    13.6 uV
+Sampled-charge nonlinearity (linearity)         2.43 uV    5.98 uV
+Common-mode drift over nine inputs (linearity)  -0.13 mV   -0.93 mV
+==============================================  =========  =========
+
+The extracted core lowers g by 13 % at tt, and we have not traced the cause yet. The couplings
+of each resonator plate to the two top plates (``crp`` to ``topp`` 0.64 fF and to ``topn`` 1.08 fF,
+``crn`` to ``topn`` 0.67 fF and to ``topp`` 0.42 fF) account for about 2 % of it. Over the four
+corners g is 0.000320 (ff_cold) to 0.000434 (ss_cold), inside the 0.0002 to 0.0006 window, so Cr
+keeps its size. The summing-node dip on the largest packet is smaller on the extracted core at tt.
+The ``summing_node_low`` and ``charge_nonlinearity`` rows have not been run on the
+extracted core at the other corners yet.
