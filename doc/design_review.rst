@@ -49,8 +49,9 @@ C3.
      - A 5 fF resonator capacitor is below the smallest MIM, which puts g at 0.00085 to 0.0010
        and costs 3.5 dB of SQNR. The stated window for g was also too wide.
      - serious
-     - Cr is the kit's 4.4 fF MOM capacitor, for g of 0.00042 to 0.00050; the window is 0.0002
-       to 0.0006.
+     - Cr is 4.4 fF, first the kit's MOM capacitor and now a 1.33 um square MIM capacitor drawn
+       below the generator's 2 um (design notes, Drawn core), for g of 0.00032 to 0.00043 on the
+       extracted core. The window is 0.0002 to 0.0006.
      - ``resonator`` measures the signed g on the transistors at every corner (row
        ``resonator_strength``). The sweep of g in ``make sndr`` comes with the model, which is
        not built yet.
