@@ -53,7 +53,7 @@ check:
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "=== signoff run $$config"; \
@@ -70,5 +70,18 @@ sndr:
 decim:
 	@echo "decim: the sinc3 decimator and its flow are not built yet" >&2; exit 1
 
-layout lvs pex:
-	@echo "$@: the drawn core (layout/core.tcl) is not built yet" >&2; exit 1
+# drawn core: bm_sc1 and bm_ota1 into build/layout, then Magic's extraction and netgen's match
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := bm_sc1 bm_ota1
+
+# Old GDS files go first, so a Magic run that writes nothing can't leave them standing.
+layout:
+	rm -f $(CORE_CELLS:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	@for cell in $(CORE_CELLS); do \
+		test -s build/layout/$$cell.gds || { echo "layout: Magic wrote no build/layout/$$cell.gds" >&2; exit 1; }; \
+	done
+
+lvs pex: layout
+	$(SIGNOFF) extract signoff/core.toml $(CORE_CELLS)
