@@ -76,8 +76,9 @@ cdout dout 0 20f
 * numerical imbalance of millivolts at that edge, or have its regeneration damped so that it sits
 * balanced until its reset. With steps of up to 1.7 ns in the wait before it, the set-reset latch
 * jumped to its other state in the whole modulator (design notes). The source draws no current.
-* Device bypass stays off: it skips the preamplifier's update after a small input step, and the
-* latch then decides on the previous input (10 uV inputs at ss_hot).
+* Device bypass stays off, so this bench is the reference for the whole-modulator runs, which use
+* it. Without the short steps before the clock, bypass let the latch decide on the previous input
+* (10 uV inputs at ss_hot); with them, every decision here is also right with bypass.
 .options method=gear klu
 bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(latch)/{vdd}) + (v(latch) < {vdd/2} ? sin(2*pi*time/4n) : 0) : 0
 cstep latchphase 0 1p

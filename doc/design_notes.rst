@@ -137,7 +137,7 @@ Comparator decisions in the whole-modulator runs
 
 The whole-modulator decks ran ``method=gear`` with device bypass and steps near 1 ns through the
 comparator's decision. A tone run at tt with the comparator nodes saved showed 8 of 179 decisions
-against the sign of x2 with gear and bypass, at |x2| of 4 to 11 mV, and 20 to 23 of 179 with
+against the sign of x2 with gear and bypass, at an x2 of 4 to 11 mV in magnitude, and 20 to 23 of 179 with
 ``method=trap xmu=0.3`` with or without bypass, one of them at 161 mV, where the latch started the
 right way and then flipped. With bypass the StrongARM also sat balanced (fallp and falln both at
 0.87 V) through a whole phase 1 with 23 mV across its inputs. The cause is numerical: the latch
@@ -150,16 +150,14 @@ in the whole modulator (power bench, tt), against 2.3 s for gear with bypass and
 tone run takes about an hour and the twelve DC runs would take about 330 CPU-minutes. The tone bench
 runs at the fine setting, since its residual is what the small decisions move: with gear, bypass and
 the matched clock pairs it read 2.25 mVrms, 8.7 mV of offset and 3.0 mV of second harmonic (tt). The
-DC, start-up and power benches still run gear with bypass, print their late dout changes, and carry
-the error of the small decisions, which their limits (6/256 of full scale, 50 mV, 300 uW) dwarf.
-This stays open.
+DC, start-up and power benches ran gear with bypass at the time. All of them now run the latch step
+control of the next note but one.
 
 The first tone run (1.91 mVrms residual) had 10.35 mV of offset and 2.45 mV of second harmonic. With
 every decision resolved (the latch step control, no bypass, plain ngspice run of the tone deck at tt)
-the residual is 1.09 mVrms and the second harmonic 0.96 mV, but the offset is still 9.9 mV, with no
-late dout change. The wrong decisions therefore explain the larger residual, not the offset, whose
-cause in a mismatch-free, symmetric circuit is still to be found. With trapezoidal integration the
-run gave 0.98 mV of offset, but with wrong decisions, so that figure was not trusted either.
+the residual was 1.09 mVrms and the second harmonic 0.96 mV, but the offset was still 9.9 mV, with no
+late dout change. The wrong decisions explained the larger residual, not the offset, which came
+from the set-reset latch jumping before the comparator clock (below).
 
 Linearity fixture
 -----------------
@@ -197,14 +195,45 @@ then replaced the keyword in the bench clock's ``vclk source 0 dc 0 pulse(...)``
 every agreement run stopped at parsing. The clock source now gives its pulse alone, whose first value
 is the same operating point.
 
-DC error at ss_cold
--------------------
+Set-reset latch jumping before the comparator clock
+---------------------------------------------------
 
-After the matched clock pairs and the KLU solver came in, the DC runs from reset at ss_cold read
-0.0547 FS at -0.5 FS and 0.0391 FS at 0 FS against 0.0234 (agree, gear with bypass), where the first
-cut read at most 0.0078 FS at every corner. tt and ss_hot read 0.0156 FS at most. The summing node
-dips to -0.32 V at ss_cold, and the OTA1 input common mode after the release is 12.3 mV from vicm
-there against 2 mV elsewhere (startup). The cause is not found yet.
+The DC runs at ss_cold read 0.0547 FS at -0.5 FS and 0.0391 FS at 0 FS after the matched clock
+pairs and the KLU solver came in (agree, gear with bypass), and the sine at tt kept 9.9 mV of offset
+with every decision right. A zero-input run of the whole modulator (144 cycles at ss_cold and at tt,
+latch step control, schematic) showed where the charge goes. Each phase 2 adds exactly 0.200 V of x1
+for either code, but in some phase 1 x1 moved by another 0.03 V, always after a +1 packet: in those
+cycles ``dout`` fell from high to low about 8 ns after the rising clk edge (ss_cold), while the
+comparator clock was still low and the late phi2 still high. The DAC code latch is transparent
+while clk is high, so the DAC gates swapped with the DAC switches closed, the bottom plates of Cs1
+swung by 1 V with the top-plate switches open, and the summing node dipped to -0.29 V. The input-
+referred offset of those runs was 9.8 mV at tt and 50.6 mV at ss_cold, with 31 and 34 such changes
+of ``dout`` in 128 cycles.
+
+Nothing in the circuit can change ``dout`` there: the StrongARM is in reset, both set inputs of the
+NOR latch sit at 0 V, and the jump takes one solver step of 0.46 to 0.59 ns after steps of up to
+1.7 ns. It is the solver. Over 15 cycles at ss_cold the latch jumped in 4 with the comparator bench's
+step control, in 4 with the late phase 2 edge resolved too, and in none at reltol 3e-4, at trtol 1,
+at reltol 1e-4, or with steps of 0.5 ns at most, at 1.7 to 2.6 times the Newton iterations. Keeping
+the steps near 0.3 ns only from the rising clk edge until the comparator clock rises also removes
+every jump, at no extra cost (63,900 iterations against 64,500 for the 30 cycles). The decisions of
+that run follow the fine-step references up to one on an x2 of 7.5 uV, below the 10 uV that the
+comparator bench holds (the references read 30 to 70 uV there), after which the runs take different
+paths of the same limit cycle. With that setting the DC run at
+ss_cold and 0 FS reads 0 FS (agree, bypass on, 256 cycles, no unclocked change).
+
+The sine at tt, run with that setting on the schematic cells of the commit before the drawn core
+came in, reads 0.210 mVrms of residual, 0.0005 mV of offset, 0.062 mV of second and 0.084 mV of
+third harmonic (tone, no bypass), and 0.327 mVrms, 0.030 mV, 0.066 mV and 0.058 mV with device
+bypass. The ideal loop through the same measurement gives 0.25 to 0.43 mVrms, so the offset and the
+second harmonic of the earlier sine runs were the latch jumps too. The bypass moves the residual by
+0.12 mVrms and no figure past its limit, so the sine and the DC, start-up and power runs use it.
+
+Every whole-modulator bench and the comparator bench now run that setting, and each prints
+``unclocked_changes``, the crossings of VDD/2 by ``dout`` while the comparator clock is low, with
+a row at 0, so a jump of the latch can no longer pass unseen. The earlier note on ``dout`` changing
+just after the falling clk edge describes the same jump; the DAC code latch added against it stays
+on its own merit, since the DAC and the decimator then take one bit by construction.
 
 Drawn core
 ----------

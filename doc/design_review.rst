@@ -139,15 +139,19 @@ below failed, or could fail, as built.
        below about 1 mV the latch sat balanced through phase 1 and resolved by a race after the
        falling clk edge, and whole-modulator runs decided some cycles against the sign of x2.
      - serious
-     - The comparator bench resolves each rising edge of the comparator clock with short steps
-       (a bench-only source that follows the clock) and runs without device bypass; every held
-       input from 1 mV down to 10 uV is decided right at every corner. The tone bench runs at that
-       setting (5.7 s of CPU a cycle against 2.3 s); the DC, start-up and power benches cannot
-       afford it in CI, so they run gear with bypass and count late dout changes. The glitch filter on ``rsts`` and the DAC code
-       latch stay until the whole modulator has run at the fine setting.
-     - ``comparator`` rows ``comparator_decisions`` and ``comparator_late_changes`` at every
-       corner; ``tone`` and ``agree`` print ``late_changes`` (rows ``tone_late_changes`` and
-       ``modulator_late_changes``).
+     - The comparator bench and every whole-modulator bench resolve each rising edge of the
+       comparator clock with short steps (a bench-only source that follows the clock) and keep the
+       steps near 0.3 ns from the rising clk edge until then, where longer steps let the set-reset
+       latch jump to its other state (design notes). Every held input from 1 mV down to 10 uV is
+       decided right at every corner, with and without device bypass. The sine runs without bypass;
+       the DC, start-up and power runs use bypass. In 85 cycles at tt with the ``rsts`` glitch
+       filter taken out, ``rsts`` did not spike; the filter stays until a corner shows whether the
+       spike has a cause in the circuit. The DAC code latch stays on its own merit: the DAC and the
+       decimator take one bit by construction.
+     - ``comparator`` rows ``comparator_decisions``, ``comparator_late_changes`` and
+       ``comparator_unclocked_changes`` at every corner; ``tone`` and ``agree`` print
+       ``late_changes`` and ``unclocked_changes`` (rows ``tone_late_changes``,
+       ``tone_unclocked_changes``, ``modulator_late_changes``, ``modulator_unclocked_changes``).
    * - V2
      - Off ``lvt`` switches on the summing node (top-plate vicm and reset switches) see a positive
        Vgs in the summing-node dip (-0.33 V at ss_cold) and pass charge that is odd in the input.
