@@ -5,8 +5,9 @@ Every ngspice run is single-threaded. The figures below are wall times of single
 the file times of one ``bash .ci/run`` on a clean clone of commit d6c62eb on this machine (8 cores),
 where ``signoff`` ran eight jobs at a time and up to four other simulations shared the cores, so they
 lie well above the CPU time. The DC runs stopped at parsing in that run (design notes), so their line
-comes from ``signoff sim signoff/modulator.toml agree`` at the four corners, twelve jobs at once. As a measure of the
-machine, the power bench (48 clock cycles of the whole modulator, gear with bypass, no KLU) took
+comes from ``signoff sim signoff/modulator.toml agree`` at the four corners, twelve jobs at once. The settling_swing and ota1_swing lines come from
+``signoff sim`` at the four corners, two jobs at a time, since those benches are newer than that run.
+As a measure of the machine, the power bench (48 clock cycles of the whole modulator, gear with bypass, no KLU) took
 132 s of CPU on an idle core.
 
 .. list-table::
@@ -56,6 +57,14 @@ machine, the power bench (48 clock cycles of the whole modulator, gear with bypa
      - 12
      - 7.3
      - 0.8
+   * - settling_swing (signoff sim, two jobs)
+     - 4
+     - 17.2
+     - 8.0
+   * - ota1_swing (signoff sim, two jobs)
+     - 4
+     - under 0.1
+     - under 0.1
    * - power
      - 1
      - 5.7

@@ -205,3 +205,49 @@ After the matched clock pairs and the KLU solver came in, the DC runs from reset
 cut read at most 0.0078 FS at every corner. tt and ss_hot read 0.0156 FS at most. The summing node
 dips to -0.32 V at ss_cold, and the OTA1 input common mode after the release is 12.3 mV from vicm
 there against 2 mV elsewhere (startup). The cause is not found yet.
+
+OTA1 gain at the x1 extremes
+----------------------------
+
+A 0.8 FS input drives x1 to about +/-0.9 V. With the output common mode at ``vocm`` (0.81 V at
+1.62 V) one OTA1 output then sits at 0.36 V and the other at 1.26 V. Held there in the
+``ota1_swing`` bench, OTA1 gives 44.7 dB at ss_hot and 61.3 dB at ss_cold against the 66 dB of the
+row ``ota1_swing_gain``, while tt gives 69.8 dB, ff_cold 77.0 dB, and every corner gives 76.6 to
+79.3 dB at x1 = 0. Even at +/-0.7 V, the +/-0.35 V per side of the gain budget, ss_hot reads 64.2 dB.
+
+The output cascodes leave saturation first. At ss_hot and x1 = 0.9 V, MC1 on the low output has
+68 mV of Vds against a Vdsat of 111 mV, and MC4 on the high output 82 mV of Vsd against 152 mV.
+The sinks and sources under them keep 180 and 103 mV of margin, so we first tried moving the cascode
+gates towards the rails (shorter ``XRBN`` and ``XRBP`` in ``bm_bias``, in a scratch copy). That tops
+out at about 53 dB at ss_hot, because the high side has only VDD - x1p = 0.36 V for the Vdsat of
+MP2 and MC4 together (about 0.17 and 0.15 V), and the gain at x1 = 0 falls as the sources lose
+their margin. Wider cascodes do not help either, since the lowest output that keeps a cascode in
+saturation is set by its gate voltage and threshold more than by its width. Twice the width of MC1
+to MC4 gave 44.7 dB again at ss_hot.
+
+The fix that works is a smaller x1. With Ci1 at seven Cs1 units instead of five, x1 at 0.8 FS
+peaks at 0.64 V, and the gain there is 68.6 dB at ss_hot (67.5 dB with the common mode 60 mV
+above ``vocm``, 70.3 dB 110 mV below), 76.3 dB at tt, 76.8 dB at ss_cold and 78.1 dB at ff_cold
+(``ota1_swing`` with a scratch swing sweep). Six units leave 59 dB at ss_hot. Cs2a must grow from
+150 to 210 fF in the same ratio, so x2 and the loop do not change and Cs1 keeps its kT/C. The
+resonator row measures the change of x1 per cycle, which then reads 5/7 of today's g, so its window
+has to be restated with the change. The fix touches ``bm_sc1`` and ``bm_sc2`` and is not taken yet.
+
+The settling residual of a full-scale packet that ends at +/-0.9 V stays small (0.025 % at ss_hot,
+row ``settling_residual_swing``), because it compares the packet with a ten times longer phase 2 that
+has the same low gain. The loss is static. That packet's step is 0.3592 V at ss_hot against 0.3600 V
+at tt, both with the long phase 2, and it falls short by the change of the input that OTA1 needs to
+hold x1, which grows fast only in the last 0.15 V or so.
+
+Release at a clock edge in the settling benches
+-----------------------------------------------
+
+The first runs of the ``settling_swing`` bench dropped ``rst`` at a falling clk edge, as the
+settling bench does. At ff_cold the synchronised reset then fell at cycle 15 for one sign and at
+cycle 16 for the other, so that sign integrated an extra packet and ended at -1.17 V instead of
+-0.90 V. The bench now drops ``rst`` in the middle of a phase 2 and prints the release cycle of
+every run, and it prints no residual when a run releases away from cycle 16. The settling bench
+keeps its timing, and its negative packet at ff_cold also follows an early release, so it runs from
+x1 = -0.36 V to -0.72 V instead of from zero (``signoff sim`` of the settling bench at ff_cold). It
+is still a full-scale packet, but the release cycle that the bench prints comes from the positive
+sign only.

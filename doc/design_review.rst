@@ -209,5 +209,9 @@ below failed, or could fail, as built.
    * - V10
      - OTA1 swings near its rails at -0.8 FS and ss_cold, where no row holds its gain.
      - serious
-     - Open.
-     - Nothing yet; listed in the pending list.
+     - Open. Held at x1 = +/-0.9 V, OTA1 gives 44.7 dB at ss_hot and 61.3 dB at ss_cold, because
+       the output cascodes leave saturation. Ci1 of seven Cs1 units with Cs2a at 210 fF keeps x1
+       within 0.64 V, where ss_hot gives 68.6 dB. That change is proposed, not merged (design notes).
+     - ``ota1_swing`` row ``ota1_swing_gain`` (66 dB), pending, and ``settling_swing`` row
+       ``settling_residual_swing`` (0.05 %) on a packet that ends at x1 near +/-0.9 V, at every
+       corner.

@@ -54,6 +54,8 @@ ngspice has no periodic noise analysis.
 | Offset sigma, 30 samples | 1.0 mV | 1.09 mV | tt | missed | CI, offset | pending |
 | Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 23.4 uV | ss_cold | 6.6 uV | CI, linearity | met |
 | First-integrator settling residual, largest packet, both signs | 0.05 % | 0.0118 % | ss_hot | 0.038 % | CI, settling | met |
+| First-integrator settling residual, full-scale packet ending at x1 near +/-0.9 V (own row) | 0.05 % | 0.0252 % | ss_hot | 0.025 % | sim, settling_swing | met |
+| OTA1 gain with x1 held at +/-0.9 V (own row) | 66 dB | 44.7 dB | ss_hot | missed | sim, ota1_swing | pending |
 | OTA1 phase margin, differential / common mode | 55 / 45 deg | 80.4 / 83.1 deg | ff_cold / ss_cold | 25.4 / 38.1 deg | CI, loop1 | met |
 | OTA2 phase margin, differential / common mode | 55 / 45 deg | 81.3 / 78.1 deg | ff_cold / ss_hot | 26.3 / 33.1 deg | CI, loop2 | met |
 | Output common mode 40 us after a 10 us supply ramp | 50 mV | 38.0 mV | ss_cold | 12.0 mV | CI, startup | met |
