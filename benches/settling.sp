@@ -20,7 +20,7 @@ cref ibias 0 2p
 vclk pulsed 0 dc 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 bclk clksource 0 v = v(pulsed) * ((time < {(release+0.5)*period+5n}) || ({stretch} < 2) ? 1 : 0)
 rclk clksource clk 50
-vrst rst 0 pwl(0 {vdd} {(release-1.5)*period} {vdd} {(release-1.5)*period+1n} 0)
+vrst rst 0 pwl(0 {vdd} {(release-1.25)*period} {vdd} {(release-1.25)*period+1n} 0)
 vcode dout 0 {vdd*(1-sign)/2}
 vx2p x2p 0 0.9
 vx2n x2n 0 0.9
