@@ -33,7 +33,8 @@ ecmfb cmfb 0 cmhold 0 1
 let extreme = 0.9
 set reached = 1
 
-* x1 at +0.9 V, -0.9 V and zero; saturation margins of the output branches at each
+* x1 at +0.9 V, -0.9 V and zero
+* The output devices are not probed: the extracted cell renames them.
 foreach level 1 -1 0
   let value = $level * extreme
   alter vtarget dc = $&value
@@ -43,24 +44,8 @@ foreach level 1 -1 0
   if abs(x1 - value) > 1e-3 | abs(cm - v(vocm) - v(cmshift)) > 1e-3
     set reached = 0
   end
-  let x1n_nsink = (v(xota.foldp) - @m.xota.xms1.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  let x1n_ncascode = (v(x1n) - v(xota.foldp) - @m.xota.xmc1.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  let x1n_pcascode = (v(xota.topp) - v(x1n) - abs(@m.xota.xmc3.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  let x1n_psource = (v(vdd) - v(xota.topp) - abs(@m.xota.xmp1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  let x1p_nsink = (v(xota.foldn) - @m.xota.xms2.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  let x1p_ncascode = (v(x1p) - v(xota.foldn) - @m.xota.xmc2.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  let x1p_pcascode = (v(xota.topn) - v(x1p) - abs(@m.xota.xmc4.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  let x1p_psource = (v(vdd) - v(xota.topn) - abs(@m.xota.xmp2.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
   echo "x1_v = $&x1"
   echo "output_cm_v = $&cm"
-  echo "x1n_sink_margin_mv = $&x1n_nsink"
-  echo "x1n_ncascode_margin_mv = $&x1n_ncascode"
-  echo "x1n_pcascode_margin_mv = $&x1n_pcascode"
-  echo "x1n_source_margin_mv = $&x1n_psource"
-  echo "x1p_sink_margin_mv = $&x1p_nsink"
-  echo "x1p_ncascode_margin_mv = $&x1p_ncascode"
-  echo "x1p_pcascode_margin_mv = $&x1p_pcascode"
-  echo "x1p_source_margin_mv = $&x1p_psource"
 
   ac lin 1 10 10
   let gain_db = db(-(v(x1p) - v(x1n)) / (v(sump) - v(sumn)))

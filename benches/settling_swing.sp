@@ -26,14 +26,9 @@ vx2n x2n 0 0.9
 
 xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1
 .save v(x1p) v(x1n) v(vdd) v(xs.rsts)
-+ v(xs.xint1.xota1.foldp) v(xs.xint1.xota1.foldn) v(xs.xint1.xota1.topp) v(xs.xint1.xota1.topn)
-+ @m.xs.xint1.xota1.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xs.xint1.xota1.xms2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xs.xint1.xota1.xmc1.msky130_fd_pr__nfet_01v8[vdsat] @m.xs.xint1.xota1.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xs.xint1.xota1.xmc3.msky130_fd_pr__pfet_01v8[vdsat] @m.xs.xint1.xota1.xmc4.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xs.xint1.xota1.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xs.xint1.xota1.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
 
 * x1 from the end of the third packet's phase 1 to the end of its phase 2, for each sign and phase
-* length; margins of the OTA1 output branches at the end of that phase 2
+* length; the OTA1 devices are not probed, since the extracted cell renames them
 .control
 let period = 976.5625e-9
 set released = 1
@@ -62,27 +57,6 @@ foreach polarity 1 -1
     let x1start = x1pstart - x1nstart
     let x1stop = x1pstop - x1nstop
     let step = x1stop - x1start
-
-    let sinkp = v(xs.xint1.xota1.foldp) - @m.xs.xint1.xota1.xms1.msky130_fd_pr__nfet_01v8[vdsat]
-    let sinkn = v(xs.xint1.xota1.foldn) - @m.xs.xint1.xota1.xms2.msky130_fd_pr__nfet_01v8[vdsat]
-    let ncasp = v(x1n) - v(xs.xint1.xota1.foldp) - @m.xs.xint1.xota1.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-    let ncasn = v(x1p) - v(xs.xint1.xota1.foldn) - @m.xs.xint1.xota1.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-    let pcasp = v(xs.xint1.xota1.topp) - v(x1n) - abs(@m.xs.xint1.xota1.xmc3.msky130_fd_pr__pfet_01v8[vdsat])
-    let pcasn = v(xs.xint1.xota1.topn) - v(x1p) - abs(@m.xs.xint1.xota1.xmc4.msky130_fd_pr__pfet_01v8[vdsat])
-    let supplyp = v(vdd) - v(xs.xint1.xota1.topp) - abs(@m.xs.xint1.xota1.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
-    let supplyn = v(vdd) - v(xs.xint1.xota1.topn) - abs(@m.xs.xint1.xota1.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-    meas tran msinkp find sinkp at=$&stop
-    meas tran msinkn find sinkn at=$&stop
-    meas tran mncasp find ncasp at=$&stop
-    meas tran mncasn find ncasn at=$&stop
-    meas tran mpcasp find pcasp at=$&stop
-    meas tran mpcasn find pcasn at=$&stop
-    meas tran msourcep find supplyp at=$&stop
-    meas tran msourcen find supplyn at=$&stop
-    let sink_margin = 500 * (msinkp + msinkn - abs(msinkp - msinkn))
-    let ncascode_margin = 500 * (mncasp + mncasn - abs(mncasp - mncasn))
-    let pcascode_margin = 500 * (mpcasp + mpcasn - abs(mpcasp - mpcasn))
-    let source_margin = 500 * (msourcep + msourcen - abs(msourcep - msourcen))
   end
 end
 
@@ -102,13 +76,5 @@ echo "x1_start_v = $&tran1.x1start"
 echo "x1_start_v = $&tran3.x1start"
 echo "x1_end_v = $&tran1.x1stop"
 echo "x1_end_v = $&tran3.x1stop"
-echo "sink_margin_mv = $&tran1.sink_margin"
-echo "sink_margin_mv = $&tran3.sink_margin"
-echo "ncascode_margin_mv = $&tran1.ncascode_margin"
-echo "ncascode_margin_mv = $&tran3.ncascode_margin"
-echo "pcascode_margin_mv = $&tran1.pcascode_margin"
-echo "pcascode_margin_mv = $&tran3.pcascode_margin"
-echo "source_margin_mv = $&tran1.source_margin"
-echo "source_margin_mv = $&tran3.source_margin"
 .endc
 .end

@@ -347,7 +347,8 @@ A 0.8 FS input drives x1 to about +/-0.9 V. With the output common mode at ``voc
 row ``ota1_swing_gain``, while tt gives 69.8 dB, ff_cold 77.0 dB, and every corner gives 76.6 to
 79.3 dB at x1 = 0. Even at +/-0.7 V, the +/-0.35 V per side of the gain budget, ss_hot reads 64.2 dB.
 
-The output cascodes leave saturation first. At ss_hot and x1 = 0.9 V, MC1 on the low output has
+The output cascodes leave saturation first (device probes on the schematic; the extracted cell
+renames its devices, so the benches no longer print these margins). At ss_hot and x1 = 0.9 V, MC1 on the low output has
 68 mV of Vds against a Vdsat of 111 mV, and MC4 on the high output 82 mV of Vsd against 152 mV.
 The sinks and sources under them keep 180 and 103 mV of margin, so we first tried moving the cascode
 gates towards the rails (shorter ``XRBN`` and ``XRBP`` in ``bm_bias``, in a scratch copy). That tops

@@ -193,12 +193,15 @@ below failed, or could fail, as built.
        loop through the same measurement (0.25 to 0.48 mVrms residual, offset below 0.03 mV,
        second harmonic below 0.09 mV at eight start states).
      - serious
-     - Open. With every decision resolved (V1) the residual fell to 1.09 mVrms and the second
-       harmonic to 0.96 mV, but the offset stayed at 9.9 mV, so the even-order error has another
-       cause. The tone bench prints the offset and harmonics from a fit, and the residual without
-       the first three outputs.
-     - rows ``tone_distortion_offset`` (1 mV), ``tone_distortion_second_harmonic`` (0.2 mV) and
-       ``tone_distortion_late_residual`` (1.0 mVrms) at tt, pending.
+     - The offset and the second harmonic came from the simulator: before the comparator clock
+       rose, steps of up to 1.7 ns let the set-reset latch jump to the next decision while the late
+       phi2 still held the DAC switches closed, always from high to low (design notes). With short
+       steps from the rising clk edge to the comparator clock, the sine at tt reads 0.21 mVrms of
+       residual, 0.0005 mV of offset and 0.062 mV of second harmonic without bypass, and 0.33 mVrms,
+       0.030 mV and 0.066 mV with it (schematic). The x1 common mode that moves with the signal
+       was not examined further.
+     - rows ``tone_distortion_offset`` (1 mV), ``tone_distortion_second_harmonic`` (0.2 mV),
+       ``tone_distortion_late_residual`` (1.0 mVrms) and ``tone_unclocked_changes`` at tt.
    * - V8
      - ``.ci/run`` did not call the README's test command.
      - moderate
