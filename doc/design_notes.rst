@@ -227,7 +227,9 @@ came in, reads 0.210 mVrms of residual, 0.0005 mV of offset, 0.062 mV of second 
 third harmonic (tone, no bypass), and 0.327 mVrms, 0.030 mV, 0.066 mV and 0.058 mV with device
 bypass. The ideal loop through the same measurement gives 0.25 to 0.43 mVrms, so the offset and the
 second harmonic of the earlier sine runs were the latch jumps too. The bypass moves the residual by
-0.12 mVrms and no figure past its limit, so the sine and the DC, start-up and power runs use it.
+0.12 mVrms and no figure past its limit, so the sine and the DC, start-up and power runs use it. With the drawn
+core in the benches (extracted, bypass) the sine reads 0.319 mVrms, 0.134 mV of offset and
+0.103 mV of second harmonic (tone at tt, ``signoff sim``).
 
 Every whole-modulator bench and the comparator bench now run that setting, and each prints
 ``unclocked_changes``, the crossings of VDD/2 by ``dout`` while the comparator clock is low, with
