@@ -64,7 +64,7 @@ yet.
 | Supply power | 300 uW | 198.0 uW | tt | 102.0 uW | extracted, sim power | met |
 | Resonator g on the transistors (own row) | 0.0002 to 0.0006 | 0.000320 to 0.000434 | ff_cold, ss_cold | 0.000120 | extracted, sim resonator | met |
 | Comparator: wrong decisions, late and unclocked changes, 10 uV to 1 mV held (own rows) | 0, 0, 0 | 0, 0, 0 | every corner | | schematic, sim comparator | met |
-| Clock pair skew (own row) | 15 ps | 9.74 ps | ss_cold | 5.3 ps | schematic, CI clkgen | met |
+| Clock pair skew (own row) | 15 ps | 86.3 ps | ss_cold | missed | extracted, final clean-clone run of 98cdad5, clkgen (9.74 ps with schematic loads) | pending |
 | Non-overlap gap, early lead, slowest edge (own rows) | 5 ns, 3 ns, 2 ns | 10.6 ns, 3.80 ns, 0.159 ns | ff_cold, ff_cold, ss_cold | 5.6 ns, 0.80 ns, 1.84 ns | schematic, CI clkgen | met |
 | OTA1 and OTA2 tail margin (own rows) | 50 mV | 134.3 / 131.1 mV | ff_cold | 84.3 / 81.1 mV | schematic, CI loop1, loop2 | met |
 | OTA1 gain at zero output difference, drawn core alone | 66 dB | 74.4 dB | ss_hot | 8.4 dB | extracted, signoff/core.toml | met |
