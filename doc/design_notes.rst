@@ -385,3 +385,15 @@ every run, and it prints no residual when a run releases away from cycle 16. The
 had the same timing, and its negative packet at ff_cold followed an early release, so it ran from
 x1 = -0.36 V to -0.72 V instead of from zero (``signoff sim`` of the settling bench at ff_cold). It
 now drops ``rst`` in the middle of a phase 2 too.
+
+Clock pair skew on the drawn core
+---------------------------------
+
+The clock generator bench loads every clock line with the real switch network, so once
+``signoff/modulator.toml`` took the extracted ``bm_sc1`` and ``bm_ota1``, the wiring of the drawn
+core came onto those lines too. The skew of the complementary pairs rose from 9.7 ps to 41.2 ps
+(tt), 56.6 ps (ss_hot), 86.3 ps (ss_cold) and 44.0 ps (ff_cold) against the 15 ps of the row
+(clkgen, final clean-clone run of 98cdad5). The final stage of each line was sized for the gate
+capacitance it drives, and the two lines of a pair carry different wiring in the drawing. The lines
+need their final stages resized for the extracted loads, or the pair wiring balanced in the layout;
+neither is done yet, and the row is on the pending list.
