@@ -394,6 +394,6 @@ The clock generator bench loads every clock line with the real switch network, s
 core came onto those lines too. The skew of the complementary pairs rose from 9.7 ps to 41.2 ps
 (tt), 56.6 ps (ss_hot), 86.3 ps (ss_cold) and 44.0 ps (ff_cold) against the 15 ps of the row
 (clkgen, final clean-clone run of 98cdad5). The final stage of each line was sized for the gate
-capacitance it drives, and the two lines of a pair carry different wiring in the drawing. The lines
-need their final stages resized for the extracted loads, or the pair wiring balanced in the layout;
-neither is done yet, and the row is on the pending list.
+capacitance it drives, without the wiring. Which lines of a pair differ most, and whether resizing
+their final stages or balancing their wiring in the layout is the better fix, is not looked at
+yet, and the row is on the pending list.
