@@ -9,7 +9,7 @@ set reset_cycles 8
 set cycles 256
 
 # The latch step control of the comparator bench (tone.sp), with device bypass, which the comparator
-# bench passes at every corner and the sine run at tt matches (design notes). The circuit starts from
+# bench passes at every corner; it moves the sine residual at tt by 0.12 mVrms (design notes). The circuit starts from
 # its operating point, so eight cycles of reset clear the loop.
 proc deck {u} {
     global root period reset_cycles cycles

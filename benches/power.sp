@@ -19,7 +19,7 @@ xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator
 cdout dout 0 20f
 
 * The latch step control of the comparator bench (tone.sp), with device bypass, which the
-* comparator bench passes at every corner and the sine run at tt matches (design notes).
+* comparator bench passes at every corner; it moves the sine residual at tt by 0.12 mVrms (design notes).
 .options method=gear bypass=1 klu
 bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/4n) : 0) : 0
 cstep latchphase 0 1p
