@@ -8,9 +8,8 @@ set period 976.5625e-9
 set reset_cycles 8
 set cycles 256
 
-# The latch step control of the comparator bench (tone.sp), with device bypass, which the comparator
-# bench passes at every corner; it moves the sine residual at tt by 0.12 mVrms (design notes). The circuit starts from
-# its operating point, so eight cycles of reset clear the loop.
+# The latch step control and device bypass of the sine bench (tone.sp, design notes). The circuit
+# starts from its operating point, so eight cycles of reset clear the loop.
 proc deck {u} {
     global root period reset_cycles cycles
     set half [expr {$u / 2.0}]
@@ -35,7 +34,7 @@ proc deck {u} {
         "xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator" \
         "cdout dout 0 20f" \
         ".options method=gear bypass=1 klu" \
-        "bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/4n) : 0) : 0" \
+        "bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/2n) : 0) : 0" \
         "cstep latchphase 0 1p" \
         ".tran 5n $stop 0 20n" \
         ".save v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n) v(xdut.latch)" \

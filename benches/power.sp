@@ -18,10 +18,9 @@ vrst rst 0 pwl(0 {vdd} {14.5*period} {vdd} {14.5*period+1n} 0)
 xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator
 cdout dout 0 20f
 
-* The latch step control of the comparator bench (tone.sp), with device bypass, which the
-* comparator bench passes at every corner; it moves the sine residual at tt by 0.12 mVrms (design notes).
+* The latch step control and device bypass of the sine bench (tone.sp, design notes).
 .options method=gear bypass=1 klu
-bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/4n) : 0) : 0
+bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/2n) : 0) : 0
 cstep latchphase 0 1p
 .tran 5n {48*period} 0 20n
 .save i(vdd)

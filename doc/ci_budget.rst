@@ -1,68 +1,78 @@
 CI time budget
 ==============
 
-Every ngspice run is single-threaded. The whole modulator costs about 3.3 s of CPU a clock cycle
-at tt with the setting that follows every comparator decision (latch step control with device
-bypass, design notes), and about 5.7 s without bypass. As a measure of the machine, the power bench
-(48 clock cycles of the whole modulator, gear with bypass and KLU, no step control) took 112 s of
-CPU on a core of this machine (8 cores), and 132 s without KLU.
+Every ngspice run is single-threaded, and ``signoff run`` starts the runs of the rows in their
+order, eight at a time on this machine (8 cores, Intel Xeon at 2.0 GHz). With eight runs at once
+each run takes about twice its time alone, so the minutes below, taken under that load, lie well
+above the CPU time.
 
-The minutes below are wall times of single runs of ``signoff sim`` in this session, with eight to
-fifteen other simulations sharing the eight cores, so they lie well above the CPU time. The whole
-clean-clone ``bash .ci/run`` of the final commit had not finished when this was written; the one
-before it (commit 95c7e6c) took 4488 s.
+The clean-clone CI run of commit 156b702 stopped at CI's two hours: its spec check alone took
+6462 s, against 5682 s for the same content on this machine (clean-clone run of 98cdad5), so the
+CI machine was about 1.14 times slower. Two causes were found and changed.
 
-.. list-table::
+- Every bench ran two to four times longer at ff_cold than at tt, because the kit's L=0.15 NMOS
+  needs up to seven times the Newton iterations in a transient at -40 C (design notes). The clock
+  generator's NMOS are now at L=0.18. A DC run at ff_cold then took 21 to 23 minutes with eight to
+  nine runs sharing the cores, against 45 minutes before.
+- The offset bench integrates 37 cycles a sample instead of 53, with 8-cycle windows (design notes).
+
+The whole modulator still costs about 3 s of CPU a clock cycle at tt with the setting that follows
+every comparator decision (latch step control, device bypass, gear). On 64 cycles of the sine deck
+at tt that is 331 accepted and 131 rejected time points a cycle at 4.4 Newton iterations each
+(load 58 %, factor 23 %, solve 6 % of the time, 2435 equations). Trapezoidal integration needs half
+the iterations but decides wrongly (design notes), and device bypass, KLU against Sparse, a 50 ns
+maximum step and a larger itl4 each changed the cost by a few percent or not at all.
+
+.. list-table:: Runs of the previous clean-clone run (98cdad5) under load, and what changed
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Longest run, minutes
-   * - tone (676 cycles, whole modulator, latch step control, bypass)
+     - Longest run then, s
+     - Since then
+   * - tone (676 cycles, whole modulator)
      - 1
-     - 45 (schematic); 59 without bypass
-   * - agree (266 cycles a run, whole modulator, latch step control, bypass)
+     - 3647
+     - unchanged; the critical path of the spec check
+   * - agree (266 cycles a run, whole modulator)
      - 12
-     - about 30
-   * - offset (stage 1, 30 samples)
+     - 2739 (ff_cold), 1497 (others)
+     - ff_cold about half
+   * - offset (stage 1)
      - 30
-     - about 6
-   * - linearity (settled state, edges, nine inputs at reltol 1e-6, extracted core)
+     - 223
+     - about 30 % less
+   * - linearity
      - 4
-     - 15
-   * - settling (extracted core)
-     - 4
-     - 9
-   * - settling_swing
-     - 4
-     - 8
-   * - startup (whole modulator, 50 us, latch step control, bypass)
-     - 4
-     - about 12
-   * - clkgen
-     - 4
-     - 6
+     - 875 (ff_cold), 569
+     - ff_cold shorter
+   * - settling, settling_swing
+     - 4 each
+     - 876 (ff_cold), 283
+     - ff_cold shorter
    * - resonator, and again for the planted fault
      - 8
+     - 1227 (ff_cold), 377
+     - ff_cold shorter
+   * - startup
      - 4
+     - 467 (ff_cold), 259
+     - ff_cold shorter
+   * - clkgen
+     - 4
+     - 366
+     -
    * - comparator
      - 4
-     - 3
-   * - power (latch step control, bypass)
-     - 1
-     - about 5
-   * - loop1, loop2, noise, pair, ota1_swing
+     - 130
+     - about four minutes a run, steps of at most 0.5 ns
+   * - power, loop1, loop2, noise, ota1_swing
      - 17
-     - 1
-   * - signoff/core.toml: layout, DRC, LVS, extraction, ota1_gain, sc1_ron and the layout fault
-     - 1
-     - about 5
+     - 266
+     -
 
-The budget is missed. The sine alone needs about 37 minutes of CPU with bypass (676 cycles at
-3.3 s), against the 20 minutes we allow a single run, and the twelve DC runs about 150 minutes of
-CPU in all, so the whole run cannot come under 40 minutes on eight cores. The per-cycle cost is set
-by some 420 BSIM4 devices at about five Newton iterations a time point and some 330 time points a
-cycle, of which the clock generator's edges and the comparator's decision take about half; the
-plan's 0.6 s a cycle assumed a tenth of that. A cheaper step control for the latch did not come
-out of this session: resolving the latch only in the window before the comparator clock costs
-nothing extra, but the edge of the comparator clock itself still needs its 40 short steps.
+A list schedule of these run times in the rows' order on eight cores gives 5689 s for the spec
+check of 98cdad5 (measured: 5682 s) and about 4600 s with the changes, with the sine as the
+critical path (it starts about 900 s in and runs about an hour under load). The budget of 40
+minutes for the whole run and 20 minutes for a single simulation is still missed: the sine alone
+needs about 34 minutes of CPU alone, and the twelve DC runs about 165 CPU-minutes.

@@ -397,3 +397,68 @@ core came onto those lines too. The skew of the complementary pairs rose from 9.
 capacitance it drives, without the wiring. Which lines of a pair differ most, and whether resizing
 their final stages or balancing their wiring in the layout is the better fix, is not looked at
 yet, and the row is on the pending list.
+
+Simulation time at -40 C
+------------------------
+
+The clean-clone CI run of 156b702 did not finish inside CI's two hours. Every bench at ff_cold took
+two to four times as long as at tt (DC runs 2738 s against 1407 s, resonator 1227 s against 313 s,
+settling 773 s against 246 s, final clean-clone run of 98cdad5). A 64-cycle stretch of the tone deck
+needed 6.5 Newton iterations a time point at ff_cold against 4.4 at tt, and ``bm_clkgen`` alone, run
+for 20 cycles with its bias, needed 115,021 iterations at ff_cold against 16,777 at tt; tt at -40 C
+needed 54,675 and ff at 27 C 19,217, so the cold is the cause. A chain of twelve inverters with a
+2/0.15 NMOS and a 1/0.15 PMOS needed 17,252 iterations at -40 C against 6,612 at 27 C; with the NMOS
+at 1/0.15 it needed 6,640, at 2/0.18 6,505 and at 2/0.25 6,754, and splitting the 2/0.15 NMOS into
+two fingers of 1 did not help (14,425). The DC curves of the 2/0.15 NMOS at -40 C are smooth, and
+tighter gmin, abstol, vntol or itl4 changed nothing, so the cost is in the kit's L=0.15 NMOS
+model in a transient at -40 C. With every ``bm_clkgen`` NMOS at L=0.18 the block alone took 19,082
+iterations at ff_cold and the 64-cycle tone stretch at ff_cold 143,443 against 222,608 (tt
+unchanged at 129,771 against 129,434). ``bm_clkgen`` now draws its NMOS at L=0.18, except the two
+of the comparator clock driver (below). The OTA switches and the comparator keep L=0.15: the
+comparator at 0.18 as well changed the ff_cold stretch by less than 1 %, and the rest of the
+excess (11 %) was not traced further.
+
+With every ``bm_clkgen`` NMOS at 0.18 the comparator bench read 2 wrong decisions at ss_hot, at
+-100 uV after +100 uV and at -30 uV after -100 uV, with the bench setting; with 0.5 ns steps all 27
+were right, with 5 ns steps still 2 wrong, and with the two NMOS of the comparator clock driver
+(XMN48, XMN49) back at 0.15 all 27 were right. The slower comparator clock edge left those two
+decisions to the numerical error of the bench setting. The driver stays at 0.15.
+
+With that clock generator the DC runs at ff_cold (0 and 0.5 FS) each showed two dout changes while
+the comparator clock was low: the set-reset latch went from high to low about 4 ns after the rising
+clk edge, one step of 0.54 ns after steps of 0.37 and 0.42 ns, and the comparator clock rose 1 ns
+later. That is the jump of the note on the set-reset latch above, with steps a little longer than
+the 0.3 ns that stopped it there. The bench-only step source now runs at half the period (2 ns),
+which holds the largest step from 1.2 ns after the rising clk edge until the comparator clock at
+0.29 to 0.31 ns (tt and ff_cold DC runs), and the three ff_cold DC runs and the tt run at 0 FS then
+show no late or unclocked change (signoff sim agree). With that setting and 20 ns steps between
+the edges, the comparator bench decided -30 uV after -100 uV wrongly at ff_cold, and right with no
+step longer than 0.5 ns. The preamplifier holds only 114 uV for a 30 uV input (38 uV for 10 uV),
+far inside reltol 1e-3 of its 0.65 V nodes, so such a decision is left to the solver whenever the
+steps between the edges are long, and the figure moved from one setting to the next without a
+circuit change. The comparator bench, which judges the circuit, now runs with steps of at most
+0.5 ns and no device bypass, and decides all 27 inputs right at the four corners (about four
+minutes a run). The whole-modulator benches keep their setting: an x2 of some tens of microvolts
+may be decided either way there, which acts like a little extra quantisation noise, and the late
+and unclocked change rows still catch a latch that moves outside its decision.
+
+Trapezoidal integration, second look
+------------------------------------
+
+``method=trap`` needs about half the Newton iterations of gear on the whole modulator (52,402
+against 97,080 on 48 cycles at 0.5 FS, tt). It still decides wrongly: against the sign of x2 at
+38 mV in the fourth cycle, and the bitstream parts from gear's in the fourth cycle. Holding the
+steps near 0.2 ns or 0.05 ns from the rising edge of the comparator clock until the StrongARM and
+the set-reset latch have resolved did not cure it (38 mV wrong again), nor did ``xmu=0.3`` (39 mV).
+The whole-modulator benches stay on gear.
+
+Shorter windows in the offset and resonator benches
+---------------------------------------------------
+
+The offset bench measured the drift of x1 over 16 cycles at 0 and at 1 mV. Over 36 cycles of one
+mismatch sample (tt) the drift per two cycles at 0 mV stayed between 0.479 and 0.498 mV from the
+second cycle after the release, and at 1 mV between 0.898 and 0.902 mV, and the offset read 1.19 mV
+with 8-cycle windows against 1.18 mV with 16. The bench now uses 8-cycle windows (37 cycles a
+sample instead of 53). The resonator bench read g = 0.000345 at tt with 16-cycle windows against
+0.000380 with its 32-cycle windows on the same circuit, so its first window still carries a
+transient of the release; it keeps 32 cycles, and the figure may carry part of that transient.

@@ -3,35 +3,40 @@
 + dacp dacpb dacn dacnb rsts rstsb latch
 
 * clock input buffer
-XMN1 clkn clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 fF load on the 50 Ohm source
+XMN1 clkn clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 fF load on the 50 Ohm source
 XMP1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 fF load on the 50 Ohm source
-XMN2 clkd clkn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the core2 gate
+XMN2 clkd clkn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the core2 gate
 XMP2 clkd clkn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the core2 gate
 
 * non-overlap core
-XMN3 core1 clkn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the early1b inverter
-XMN4 core1 feedback2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the early1b inverter
+XMN3 core1 clkn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.18 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the early1b inverter
+XMN4 core1 feedback2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.18 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the early1b inverter
 XMP3 core1_stack clkn vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the early1b inverter
 XMP4 core1 feedback2 core1_stack vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the early1b inverter
-XMN5 core2 clkd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as core1
-XMN6 core2 feedback1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as core1
+XMN5 core2 clkd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.18 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as core1
+XMN6 core2 feedback1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.18 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as core1
 XMP5 core2_stack clkd vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as core1
 XMP6 core2 feedback1 core2_stack vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as core1
 
 * Each complementary pair is split from one node by an inverter and an always-on pass gate of
 * equal delay, and each line has its own final inverter for its load, so a dummy's gate switches
 * with its main device's gate. The splitters are sized for equal delay at tt and ss cold.
+* Every NMOS but the two of the comparator clock driver is at L=0.18 rather than 0.15: at -40 C the
+* kit's L=0.15 NMOS needs up to seven times the Newton iterations in a transient (this block alone,
+* ff_cold), L=0.18 the same as at 27 C. The drive is about 15 % lower, which the edge, gap and
+* early-phase rows cover. XMN48 and XMN49 stay at 0.15 so that the comparator clock keeps the edge
+* that the comparator bench holds against fine steps (design notes).
 
 * phase 1 early
-XMN7 early1b core1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5: a sharp edge into both splitter paths
+XMN7 early1b core1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5: a sharp edge into both splitter paths
 XMP7 early1b core1 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2/5: a sharp edge into both splitter paths
-XMN84 phi1eb_pre early1b vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/3.3: same delay as the pass gate beside it
+XMN84 phi1eb_pre early1b vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.18 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/3.3: same delay as the pass gate beside it
 XMP84 phi1eb_pre early1b vdd vdd sky130_fd_pr__pfet_01v8 W=3.3 L=0.15 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ 0.64/3.3: same delay as the pass gate beside it
-XMN85 phi1e_pre vdd early1b vss sky130_fd_pr__nfet_01v8 W=0.62 L=0.15 nf=1 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ always on, 0.62/1.5: same delay as the inverter beside it
+XMN85 phi1e_pre vdd early1b vss sky130_fd_pr__nfet_01v8 W=0.62 L=0.18 nf=1 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ always on, 0.62/1.5: same delay as the inverter beside it
 XMP85 phi1e_pre vss early1b vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always on, 0.62/1.5: same delay as the inverter beside it
-XMN86 phi1eb phi1eb_pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF of switch gates, 0.1 ns at ss cold
+XMN86 phi1eb phi1eb_pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF of switch gates, 0.1 ns at ss cold
 XMP86 phi1eb phi1eb_pre vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 fF of switch gates, 0.1 ns at ss cold
-XMN87 phi1e phi1e_pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+XMN87 phi1e phi1e_pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 XMP87 phi1e phi1e_pre vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same
 
 * phase 1 late delay
@@ -41,17 +46,17 @@ XMN11 delay1_2 delay1_1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 nf=1 ad=0.1
 XMP11 delay1_2 delay1_1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XMN12 delay1_3 delay1_2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XMP12 delay1_3 delay1_2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XMN13 late1b delay1_3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores a sharp edge
+XMN13 late1b delay1_3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores a sharp edge
 XMP13 late1b delay1_3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores a sharp edge
-XMN14 late1 late1b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5: a sharp edge into both splitter paths
+XMN14 late1 late1b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5: a sharp edge into both splitter paths
 XMP14 late1 late1b vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2/5: a sharp edge into both splitter paths
-XMN88 phi1_pre late1 vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2/2.5: same delay as the pass gate beside it
+XMN88 phi1_pre late1 vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2/2.5: same delay as the pass gate beside it
 XMP88 phi1_pre late1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1.2/2.5: same delay as the pass gate beside it
-XMN89 phi1b_pre vdd late1 vss sky130_fd_pr__nfet_01v8 W=0.68 L=0.15 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ always on, 0.68/1.6: same delay as the inverter beside it
+XMN89 phi1b_pre vdd late1 vss sky130_fd_pr__nfet_01v8 W=0.68 L=0.18 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ always on, 0.68/1.6: same delay as the inverter beside it
 XMP89 phi1b_pre vss late1 vdd sky130_fd_pr__pfet_01v8 W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ always on, 0.68/1.6: same delay as the inverter beside it
-XMN90 phi1 phi1_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF of switch gates, 0.16 ns at ss cold
+XMN90 phi1 phi1_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF of switch gates, 0.16 ns at ss cold
 XMP90 phi1 phi1_pre vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 fF of switch gates, 0.16 ns at ss cold
-XMN91 phi1b phi1b_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 39 fF of switch gates, 0.13 ns at ss cold
+XMN91 phi1b phi1b_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 39 fF of switch gates, 0.13 ns at ss cold
 XMP91 phi1b phi1b_pre vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 39 fF of switch gates, 0.13 ns at ss cold
 
 * phase 1 non-overlap feedback
@@ -63,21 +68,21 @@ XMN19 wait1_3 wait1_2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.2 nf=1 ad=0.121
 XMP19 wait1_3 wait1_2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XMN20 wait1_4 wait1_3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XMP20 wait1_4 wait1_3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XMN21 feedback1x wait1_4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores a sharp edge
+XMN21 feedback1x wait1_4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores a sharp edge
 XMP21 feedback1x wait1_4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores a sharp edge
-XMN22 feedback1 feedback1x vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN22 feedback1 feedback1x vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP22 feedback1 feedback1x vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size
 
 * phase 2 early
-XMN23 early2b core2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5: a sharp edge into both splitter paths
+XMN23 early2b core2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5: a sharp edge into both splitter paths
 XMP23 early2b core2 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2/5: a sharp edge into both splitter paths
-XMN92 phi2eb_pre early2b vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.7/3.3: same delay as the pass gate beside it
+XMN92 phi2eb_pre early2b vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.18 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.7/3.3: same delay as the pass gate beside it
 XMP92 phi2eb_pre early2b vdd vdd sky130_fd_pr__pfet_01v8 W=3.3 L=0.15 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ 0.7/3.3: same delay as the pass gate beside it
-XMN93 phi2e_pre vdd early2b vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ always on, 0.7/1.7: same delay as the inverter beside it
+XMN93 phi2e_pre vdd early2b vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.18 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ always on, 0.7/1.7: same delay as the inverter beside it
 XMP93 phi2e_pre vss early2b vdd sky130_fd_pr__pfet_01v8 W=1.7 L=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ always on, 0.7/1.7: same delay as the inverter beside it
-XMN94 phi2eb phi2eb_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 33 fF of switch gates, 0.15 ns at ss cold
+XMN94 phi2eb phi2eb_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 33 fF of switch gates, 0.15 ns at ss cold
 XMP94 phi2eb phi2eb_pre vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 33 fF of switch gates, 0.15 ns at ss cold
-XMN95 phi2e phi2e_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 34 fF of switch gates, 0.15 ns at ss cold
+XMN95 phi2e phi2e_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 34 fF of switch gates, 0.15 ns at ss cold
 XMP95 phi2e phi2e_pre vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 34 fF of switch gates, 0.15 ns at ss cold
 
 * phase 2 late delay
@@ -87,54 +92,54 @@ XMN27 delay2_2 delay2_1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 nf=1 ad=0.1
 XMP27 delay2_2 delay2_1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XMN28 delay2_3 delay2_2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XMP28 delay2_3 delay2_2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XMN29 late2b delay2_3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores a sharp edge
+XMN29 late2b delay2_3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores a sharp edge
 XMP29 late2b delay2_3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores a sharp edge
-XMN30 late2 late2b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives three NAND inputs
+XMN30 late2 late2b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives three NAND inputs
 XMP30 late2 late2b vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives three NAND inputs
 
 * phase 2 and DAC gates
 * The three NANDs and the inverters after them are alike, so phi2 and the DAC gates switch together.
-XMN31 phi2_nand_stack vdd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the DAC gates
-XMN32 phi2_nand late2 phi2_nand_stack vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the DAC gates
+XMN31 phi2_nand_stack vdd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the DAC gates
+XMN32 phi2_nand late2 phi2_nand_stack vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the DAC gates
 XMP31 phi2_nand late2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches the DAC gates
 XMP32 phi2_nand vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches the DAC gates
-XMN33 dacp_nand_stack code vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/2.5: drives the 2/5 inverter after it
-XMN34 dacp_nand late2 dacp_nand_stack vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/2.5: drives the 2/5 inverter after it
+XMN33 dacp_nand_stack code vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/2.5: drives the 2/5 inverter after it
+XMN34 dacp_nand late2 dacp_nand_stack vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/2.5: drives the 2/5 inverter after it
 XMP33 dacp_nand late2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2/2.5: drives the 2/5 inverter after it
 XMP34 dacp_nand code vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2/2.5: drives the 2/5 inverter after it
-XMN35 dacn_nand_stack codeb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
-XMN36 dacn_nand late2 dacn_nand_stack vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+XMN35 dacn_nand_stack codeb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+XMN36 dacn_nand late2 dacn_nand_stack vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
 XMP35 dacn_nand late2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same
 XMP36 dacn_nand codeb vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same
-XMN37 phi2_split phi2_nand vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5: a sharp edge into both splitter paths
+XMN37 phi2_split phi2_nand vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5: a sharp edge into both splitter paths
 XMP37 phi2_split phi2_nand vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2/5: a sharp edge into both splitter paths
-XMN38 dacp_split dacp_nand vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+XMN38 dacp_split dacp_nand vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
 XMP38 dacp_split dacp_nand vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same
-XMN39 dacn_split dacn_nand vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+XMN39 dacn_split dacn_nand vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
 XMP39 dacn_split dacn_nand vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same
-XMN96 phi2_pre phi2_split vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 1.7/4: same delay as the pass gate beside it
+XMN96 phi2_pre phi2_split vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=0.18 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 1.7/4: same delay as the pass gate beside it
 XMP96 phi2_pre phi2_split vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.7/4: same delay as the pass gate beside it
-XMN97 phi2b_pre vdd phi2_split vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ always on, 0.6/1.4: same delay as the inverter beside it
+XMN97 phi2b_pre vdd phi2_split vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.18 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ always on, 0.6/1.4: same delay as the inverter beside it
 XMP97 phi2b_pre vss phi2_split vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ always on, 0.6/1.4: same delay as the inverter beside it
-XMN98 phi2 phi2_pre vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 16 fF of switch gates and the feedback and comparator clock gates, 0.13 ns at ss cold
+XMN98 phi2 phi2_pre vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.18 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 16 fF of switch gates and the feedback and comparator clock gates, 0.13 ns at ss cold
 XMP98 phi2 phi2_pre vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 fF of switch gates and the feedback and comparator clock gates, 0.13 ns at ss cold
-XMN99 phi2b phi2b_pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 fF of switch gates, 0.1 ns at ss cold
+XMN99 phi2b phi2b_pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 fF of switch gates, 0.1 ns at ss cold
 XMP99 phi2b phi2b_pre vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 14 fF of switch gates, 0.1 ns at ss cold
-XMN100 dacp_pre dacp_split vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/1: same delay as the pass gate beside it
+XMN100 dacp_pre dacp_split vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.18 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/1: same delay as the pass gate beside it
 XMP100 dacp_pre dacp_split vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5/1: same delay as the pass gate beside it
-XMN101 dacpb_pre vdd dacp_split vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ always on, 0.7/1.6: same delay as the inverter beside it
+XMN101 dacpb_pre vdd dacp_split vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.18 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ always on, 0.7/1.6: same delay as the inverter beside it
 XMP101 dacpb_pre vss dacp_split vdd sky130_fd_pr__pfet_01v8 W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ always on, 0.7/1.6: same delay as the inverter beside it
-XMN102 dacp dacp_pre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 11 fF of switch gates, 0.11 ns at ss cold
+XMN102 dacp dacp_pre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 11 fF of switch gates, 0.11 ns at ss cold
 XMP102 dacp dacp_pre vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 fF of switch gates, 0.11 ns at ss cold
-XMN103 dacpb dacpb_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 28 fF of switch gates, 0.1 ns at ss cold
+XMN103 dacpb dacpb_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 28 fF of switch gates, 0.1 ns at ss cold
 XMP103 dacpb dacpb_pre vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 28 fF of switch gates, 0.1 ns at ss cold
-XMN104 dacn_pre dacn_split vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/1: same delay as the pass gate beside it
+XMN104 dacn_pre dacn_split vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.18 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/1: same delay as the pass gate beside it
 XMP104 dacn_pre dacn_split vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5/1: same delay as the pass gate beside it
-XMN105 dacnb_pre vdd dacn_split vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ always on, 0.7/1.6: same delay as the inverter beside it
+XMN105 dacnb_pre vdd dacn_split vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.18 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ always on, 0.7/1.6: same delay as the inverter beside it
 XMP105 dacnb_pre vss dacn_split vdd sky130_fd_pr__pfet_01v8 W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ always on, 0.7/1.6: same delay as the inverter beside it
-XMN106 dacn dacn_pre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as dacp
+XMN106 dacn dacn_pre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as dacp
 XMP106 dacn dacn_pre vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as dacp
-XMN107 dacnb dacnb_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as dacpb
+XMN107 dacnb dacnb_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as dacpb
 XMP107 dacnb dacnb_pre vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as dacpb
 
 * phase 2 non-overlap feedback
@@ -146,9 +151,9 @@ XMN42 wait2_3 wait2_2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.2 nf=1 ad=0.121
 XMP42 wait2_3 wait2_2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XMN43 wait2_4 wait2_3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XMP43 wait2_4 wait2_3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XMN44 feedback2x wait2_4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores a sharp edge
+XMN44 feedback2x wait2_4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores a sharp edge
 XMP44 feedback2x wait2_4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores a sharp edge
-XMN45 feedback2 feedback2x vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN45 feedback2 feedback2x vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP45 feedback2 feedback2x vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size
 
 * comparator clock
@@ -166,41 +171,41 @@ XMP49 latch latchb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.
 * dout is taken while clk is high and held from the falling clk edge, where the decimator samples it,
 * so a late change of dout in phase 2 cannot reach the DAC. The gate closes two gate delays before
 * the comparator clock falls.
-XMN80 doutl clkd dout vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN80 doutl clkd dout vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP80 doutl clkn dout vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMN81 doutlb doutl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN81 doutlb doutl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP81 doutlb doutl vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS width, as the other inverters
-XMN82 doutlf doutlb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN82 doutlf doutlb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP82 doutlf doutlb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, feedback only
-XMN83 doutl clkn doutlf vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN83 doutl clkn doutlf vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP83 doutl clkd doutlf vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 
 * DAC code
-XMN50 codeb doutl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ forces code high in reset
-XMN51 codeb rsts vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ forces code high in reset
+XMN50 codeb doutl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ forces code high in reset
+XMN51 codeb rsts vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ forces code high in reset
 XMP50 codeb_stack doutl vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ forces code high in reset
 XMP51 codeb rsts codeb_stack vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ forces code high in reset
-XMN52 code codeb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN52 code codeb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP52 code codeb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size
 
 * reset synchroniser
 * Both flops run on the comparator clock, so rsts is asserted and released at the
 * start of phi1 once phi2 and the DAC switches are open.
-XMN53 master1 latchb rst vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN53 master1 latchb rst vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP53 master1 latch rst vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMN54 master1b master1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN54 master1b master1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP54 master1b master1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size
-XMN55 master1f master1b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XMN55 master1f master1b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
 XMP55 master1f master1b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XMN56 master1 latch master1f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN56 master1 latch master1f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP56 master1 latchb master1f vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMN57 slave1 latch master1b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN57 slave1 latch master1b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP57 slave1 latchb master1b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMN58 reset1 slave1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN58 reset1 slave1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP58 reset1 slave1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size
-XMN59 slave1f reset1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XMN59 slave1f reset1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
 XMP59 slave1f reset1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XMN60 slave1 latchb slave1f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN60 slave1 latchb slave1f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP60 slave1 latch slave1f vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 * Hold delay, because the slave of the first flop opens on latchb before the
 * master of the second one has closed on latch.
@@ -208,21 +213,21 @@ XMN61 hold1 reset1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=
 XMP61 hold1 reset1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/2: 1 ns hold margin at ff
 XMN62 hold2 hold1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XMP62 hold2 hold1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XMN63 master2 latchb hold2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN63 master2 latchb hold2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP63 master2 latch hold2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMN64 master2b master2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN64 master2b master2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP64 master2b master2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size
-XMN65 master2f master2b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XMN65 master2f master2b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
 XMP65 master2f master2b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XMN66 master2 latch master2f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN66 master2 latch master2f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP66 master2 latchb master2f vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMN67 slave2 latch master2b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN67 slave2 latch master2b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP67 slave2 latchb master2b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMN68 reset2 slave2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN68 reset2 slave2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP68 reset2 slave2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size
-XMN69 slave2f reset2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XMN69 slave2f reset2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
 XMP69 slave2f reset2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XMN70 slave2 latchb slave2f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMN70 slave2 latchb slave2f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP70 slave2 latch slave2f vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 
 * reset glitch filter
@@ -233,20 +238,20 @@ XMN74 filter1 reset2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 a
 XMP74 filter1 reset2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/2: a few ns of delay
 XMN75 filter2 filter1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XMP75 filter2 filter1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XMN71 rstsx reset2 rstsx_stack vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of reset2 and its delayed copy
-XMN76 rstsx_stack filter2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of reset2 and its delayed copy
+XMN71 rstsx reset2 rstsx_stack vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of reset2 and its delayed copy
+XMN76 rstsx_stack filter2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of reset2 and its delayed copy
 XMP71 rstsx reset2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size
 XMP76 rstsx filter2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size
 
 * reset outputs
-XMN72 rsts_split rstsx vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sharp edge into both splitter paths
+XMN72 rsts_split rstsx vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sharp edge into both splitter paths
 XMP72 rsts_split rstsx vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a sharp edge into both splitter paths
-XMN108 rsts_pre rsts_split vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84/2.5: same delay as the pass gate beside it
+XMN108 rsts_pre rsts_split vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84/2.5: same delay as the pass gate beside it
 XMP108 rsts_pre rsts_split vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 0.84/2.5: same delay as the pass gate beside it
-XMN109 rstsb_pre vdd rsts_split vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, 0.42/1.2: same delay as the inverter beside it
+XMN109 rstsb_pre vdd rsts_split vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, 0.42/1.2: same delay as the inverter beside it
 XMP109 rstsb_pre vss rsts_split vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ always on, 0.42/1.2: same delay as the inverter beside it
-XMN110 rsts rsts_pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF of switch gates and the code gate, 0.1 ns at ss cold
+XMN110 rsts rsts_pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF of switch gates and the code gate, 0.1 ns at ss cold
 XMP110 rsts rsts_pre vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 fF of switch gates and the code gate, 0.1 ns at ss cold
-XMN111 rstsb rstsb_pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 fF of switch gates, 0.07 ns at ss cold
+XMN111 rstsb rstsb_pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 fF of switch gates, 0.07 ns at ss cold
 XMP111 rstsb rstsb_pre vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 8 fF of switch gates, 0.07 ns at ss cold
 .ends bm_clkgen
