@@ -23,56 +23,60 @@ at tt that is 331 accepted and 131 rejected time points a cycle at 4.4 Newton it
 the iterations but decides wrongly (design notes), and device bypass, KLU against Sparse, a 50 ns
 maximum step and a larger itl4 each changed the cost by a few percent or not at all.
 
-.. list-table:: Runs of the previous clean-clone run (98cdad5) under load, and what changed
+The whole clean-clone ``bash .ci/run`` of commit 41a3a42 (empty HOME) took 70.5 minutes on this
+machine: building and the core configuration about 5 minutes, the spec check of
+``signoff/modulator.toml`` 3846 s (5682 s for 98cdad5) and its fault check 317 s. At the 1.14
+times of the last CI machine that is about 80 minutes against CI's 120.
+
+.. list-table:: Runs of the clean-clone run of 41a3a42, with up to eight at once
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Longest run then, s
-     - Since then
+     - Longest run, s
+     - All runs, s
    * - tone (676 cycles, whole modulator)
      - 1
-     - 3647
-     - unchanged; the critical path of the spec check
+     - 3058
+     - 3058
    * - agree (266 cycles a run, whole modulator)
      - 12
-     - 2739 (ff_cold), 1497 (others)
-     - ff_cold about half
-   * - offset (stage 1)
+     - 1401 (ff_cold)
+     - 15220
+   * - offset (stage 1, 37 cycles a sample)
      - 30
-     - 223
-     - about 30 % less
+     - 143
+     - 3560
    * - linearity
      - 4
-     - 875 (ff_cold), 569
-     - ff_cold shorter
-   * - settling, settling_swing
-     - 4 each
-     - 876 (ff_cold), 283
-     - ff_cold shorter
-   * - resonator, and again for the planted fault
-     - 8
-     - 1227 (ff_cold), 377
-     - ff_cold shorter
-   * - startup
+     - 517
+     - 1812
+   * - resonator
      - 4
-     - 467 (ff_cold), 259
-     - ff_cold shorter
+     - 336
+     - 1234
    * - clkgen
      - 4
-     - 366
-     -
-   * - comparator
+     - 296
+     - 1124
+   * - startup
      - 4
-     - 130
-     - about four minutes a run, steps of at most 0.5 ns
+     - 262
+     - 895
+   * - settling, settling_swing
+     - 4 each
+     - 228
+     - 1665
+   * - comparator (steps of at most 0.5 ns)
+     - 4
+     - 203
+     - 744
    * - power, loop1, loop2, noise, ota1_swing
      - 17
-     - 266
-     -
+     - 230
+     - 627
 
-A list schedule of these run times in the rows' order on eight cores gives 5689 s for the spec
-check of 98cdad5 (measured: 5682 s) and about 4600 s with the changes, with the sine as the
-critical path (it starts about 900 s in and runs about an hour under load). The budget of 40
-minutes for the whole run and 20 minutes for a single simulation is still missed: the sine alone
-needs about 34 minutes of CPU alone, and the twelve DC runs about 165 CPU-minutes.
+The sine starts 726 s into the spec check and is its critical path. The budget of 40 minutes for
+the whole run and 20 minutes for a single simulation is still missed: the sine alone needs about
+34 minutes of CPU (51 minutes with the other runs beside it), and the twelve DC runs about 165
+CPU-minutes.

@@ -37,40 +37,36 @@ input. Every block is hand-written SPICE on the kit's devices.
 The figures below come from ngspice at the corners of the specification (tt 1.8 V 27 C, ss_hot
 1.62 V 85 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C). Every bench that holds `bm_sc1` or
 `bm_ota1` simulates their extracted layout (C only, `make layout`), marked extracted; the other
-cells are schematics. A row marked schematic was last run before the layout came in. sim is a
-`signoff sim` of the named bench (with its settings), CI the clean-clone run of commit d6c62eb,
-whose comparator, stage 2 and bias are those of this commit; the loop and noise benches drive the
-switches from bench phase sources, not from the clock generator. The clock generator's NMOS moved
-from L=0.15 to L=0.18 in the last change (design notes, simulation time at -40 C): the clock
-generator and comparator rows were rerun with it (sim clkgen, comparator), and the other rows
-that run the clock generator (sine, DC, offset, nonlinearity, settling, start-up, power, resonator)
-come from runs of the commit before it. The noise figure is an estimate from `.noise` in both phases,
-because ngspice has no periodic noise analysis. No figure comes from the model, which does not exist
-yet.
+cells are schematics. Every figure below comes from the clean-clone CI run of commit 41a3a42
+(`bash .ci/run` with an empty HOME, in this session), which ran every row at every corner; the
+drawn core's OTA1 gain comes from `signoff/core.toml` in the same run. The loop and noise benches
+drive the switches from bench phase sources and hold the OTA1 from the extracted netlist. The
+noise figure is an estimate from `.noise` in both phases, because ngspice has no periodic noise
+analysis. No figure comes from the model, which does not exist yet.
 
-| Row | Limit | Worst | Corner | Margin | View, run | Status |
+| Row | Limit | Worst | Corner | Margin | View | Status |
 |---|---|---|---|---|---|---|
-| Whole modulator, 0.5 FS 2 kHz sine, residual after sinc3 by 32 | 2.0 mVrms | 0.319 mVrms | tt | 1.68 mVrms | extracted, sim tone | met |
-| Sine offset, second harmonic, late residual (own rows) | 1 mV, 0.2 mV, 1.0 mVrms | 0.134 mV, 0.103 mV, 0.329 mVrms | tt | 0.87 mV, 0.097 mV, 0.67 mVrms | extracted, sim tone | met |
-| dout changes late or while the comparator clock is low, sine and DC runs (own rows) | 0 | 0 | every run | | extracted, final clean-clone run of 98cdad5; sim agree as below | met |
-| Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0.0078 FS | every corner | 0.0156 FS | extracted, final clean-clone run of 98cdad5 (all twelve runs); sim agree at ff_cold (three runs) and tt (0 FS) with the L=0.18 clock generator and the shorter latch steps | met |
-| In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 15.2 uVrms | ss_hot | 2.8 uVrms | schematic, CI noise (13.6 uVrms extracted at tt) | met |
-| Offset sigma, 30 samples | 1.0 mV | 1.15 mV | tt | missed | extracted, sim offset (L=0.18 clock generator) | pending |
-| Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 80.9 uV | ss_cold | missed | extracted, sim linearity (23.5 uV on the schematic) | pending |
-| First-integrator settling residual, largest packet, both signs | 0.05 % | 0.0087 % | ff_cold | 0.041 % | extracted, sim settling (L=0.18 clock generator) | met |
-| Settling residual of a full-scale packet ending at x1 near +/-0.9 V (own row) | 0.05 % | 0.0102 % | ss_hot | 0.040 % | extracted, sim settling_swing | met |
-| OTA1 gain with x1 held at +/-0.9 V (own row) | 66 dB | 44.6 dB | ss_hot | missed | extracted, sim ota1_swing | pending |
-| Lowest summing node on the largest packet (own row) | -0.25 V | -0.269 V | ss_cold | missed | extracted, sim settling (L=0.18 clock generator) | pending |
-| OTA1 phase margin, differential / common mode | 55 / 45 deg | 80.4 / 83.1 deg | ff_cold / ss_cold | 25.4 / 38.1 deg | schematic, CI loop1 (82.4 / 89.0 deg extracted at tt) | met |
-| OTA2 phase margin, differential / common mode | 55 / 45 deg | 81.3 / 78.1 deg | ff_cold / ss_hot | 26.3 / 33.1 deg | schematic, CI loop2 | met |
-| Output common mode 40 us after a 10 us supply ramp | 50 mV | 47.9 mV | ss_hot | 2.1 mV | extracted, sim startup (L=0.18 clock generator, before the shorter latch steps) | met |
-| OTA1 input common mode after the release, first eight phase 2 (own row) | 50 mV | 3.2 mV | ss_hot | 46.8 mV | extracted, sim startup (as above) | met |
-| Supply power | 300 uW | 198.0 uW | tt | 102.0 uW | extracted, sim power | met |
-| Resonator g on the transistors (own row) | 0.0002 to 0.0006 | 0.000320 to 0.000434 | ff_cold, ss_cold | 0.000120 | extracted, sim resonator | met |
-| Comparator: wrong decisions, late and unclocked changes, 10 uV to 1 mV held (own rows) | 0, 0, 0 | 0, 0, 0 | every corner | | schematic, sim comparator (L=0.18 clock generator, steps of at most 0.5 ns) | met |
-| Clock pair skew (own row) | 15 ps | 75.0 ps | ss_hot | missed | extracted loads, sim clkgen (9.74 ps with schematic loads and the L=0.15 NMOS) | pending |
-| Non-overlap gap, early lead, slowest edge (own rows) | 5 ns, 3 ns, 2 ns | 10.6 ns, 3.82 ns, 0.364 ns | ff_cold, ff_cold, ss_cold | 5.6 ns, 0.82 ns, 1.64 ns | extracted loads, sim clkgen | met |
-| OTA1 and OTA2 tail margin (own rows) | 50 mV | 134.3 / 131.1 mV | ff_cold | 84.3 / 81.1 mV | schematic, CI loop1, loop2 | met |
+| Whole modulator, 0.5 FS 2 kHz sine, residual after sinc3 by 32 | 2.0 mVrms | 0.262 mVrms | tt | 1.74 mVrms | extracted | met |
+| Sine offset, second harmonic, late residual (own rows) | 1 mV, 0.2 mV, 1.0 mVrms | 0.165 mV, 0.105 mV, 0.258 mVrms | tt | 0.83 mV, 0.095 mV, 0.74 mVrms | extracted | met |
+| dout changes late or while the comparator clock is low, sine and DC runs (own rows) | 0 | 0 | every run | | extracted | met |
+| Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0.0078 FS | tt | 0.0156 FS | extracted, twelve runs | met |
+| In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 14.1 uVrms | ff_cold | 3.9 uVrms | extracted | met |
+| Offset sigma, 30 samples | 1.0 mV | 1.15 mV | tt | missed | extracted | pending |
+| Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 80.9 uV | ss_cold | missed | extracted (23.5 uV on the schematic before) | pending |
+| First-integrator settling residual, largest packet, both signs | 0.05 % | 0.0087 % | ff_cold | 0.041 % | extracted | met |
+| Settling residual of a full-scale packet ending at x1 near +/-0.9 V (own row) | 0.05 % | 0.0148 % | tt | 0.035 % | extracted | met |
+| OTA1 gain with x1 held at +/-0.9 V (own row) | 66 dB | 44.6 dB | ss_hot | missed | extracted | pending |
+| Lowest summing node on the largest packet (own row) | -0.25 V | -0.269 V | ss_cold | missed | extracted | pending |
+| OTA1 phase margin, differential / common mode | 55 / 45 deg | 80.8 / 86.9 deg | ff_cold / ss_cold | 25.8 / 41.9 deg | extracted | met |
+| OTA2 phase margin, differential / common mode | 55 / 45 deg | 81.3 / 78.1 deg | ff_cold / ss_hot | 26.3 / 33.1 deg | schematic | met |
+| Output common mode 40 us after a 10 us supply ramp | 50 mV | 47.9 mV | ss_hot | 2.1 mV | extracted | met |
+| OTA1 input common mode after the release, first eight phase 2 (own row) | 50 mV | 3.2 mV | ss_hot | 46.8 mV | extracted | met |
+| Supply power | 300 uW | 198.0 uW | tt | 102.0 uW | extracted | met |
+| Resonator g on the transistors (own row) | 0.0002 to 0.0006 | 0.000347 to 0.000457 | ss_hot | 0.000143 | extracted | met |
+| Comparator: wrong decisions, late and unclocked changes, 10 uV to 1 mV held (own rows) | 0, 0, 0 | 0, 0, 0 | every corner | | schematic, steps of at most 0.5 ns | met |
+| Clock pair skew (own row) | 15 ps | 75.0 ps | ss_hot | missed | extracted loads (9.74 ps with schematic loads and the L=0.15 NMOS) | pending |
+| Non-overlap gap, early lead, slowest edge (own rows) | 5 ns, 3 ns, 2 ns | 10.6 ns, 3.82 ns, 0.364 ns | ff_cold, ff_cold, ss_cold | 5.6 ns, 0.82 ns, 1.64 ns | extracted loads | met |
+| OTA1 and OTA2 tail margin (own rows) | 50 mV | 120.9 / 131.1 mV | ss_cold / ff_cold | 70.9 / 81.1 mV | extracted / schematic | met |
 | OTA1 gain at zero output difference, drawn core alone | 66 dB | 74.4 dB | ss_hot | 8.4 dB | extracted, signoff/core.toml | met |
 | Peak SNDR in 4 kHz, model | 84 dB | model not built | | | | pending |
 
