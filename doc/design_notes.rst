@@ -412,8 +412,8 @@ at 1/0.15 it needed 6,640, at 2/0.18 6,505 and at 2/0.25 6,754, and splitting th
 two fingers of 1 did not help (14,425). The DC curves of the 2/0.15 NMOS at -40 C are smooth, and
 tighter gmin, abstol, vntol or itl4 changed nothing, so the cost is in the kit's L=0.15 NMOS
 model in a transient at -40 C. With every ``bm_clkgen`` NMOS at L=0.18 the block alone took 19,082
-iterations at ff_cold and the 64-cycle tone stretch at ff_cold 143,443 against 222,608 (tt
-unchanged at 129,771 against 129,434). ``bm_clkgen`` now draws its NMOS at L=0.18, except the two
+iterations at ff_cold and the 64-cycle tone stretch at ff_cold 143,443 against 222,608, while tt
+stayed at 129,771 against 129,434 (that run also had the comparator's NMOS at 0.18). ``bm_clkgen`` now draws its NMOS at L=0.18, except the two
 of the comparator clock driver (below). The OTA switches and the comparator keep L=0.15: the
 comparator at 0.18 as well changed the ff_cold stretch by less than 1 %, and the rest of the
 excess (11 %) was not traced further.
