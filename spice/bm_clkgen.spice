@@ -24,8 +24,8 @@ XMP6 core2 feedback1 core2_stack vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 a
 * Every NMOS but the two of the comparator clock driver is at L=0.18 rather than 0.15: at -40 C the
 * kit's L=0.15 NMOS needs up to seven times the Newton iterations in a transient (this block alone,
 * ff_cold), L=0.18 the same as at 27 C. The drive is about 15 % lower, which the edge, gap and
-* early-phase rows cover. XMN48 and XMN49 stay at 0.15 so that the comparator clock keeps the edge
-* that the comparator bench holds against fine steps (design notes).
+* early-phase rows cover. XMN48 and XMN49 stay at 0.15: at 0.18 the comparator bench, then run with
+* 20 ns steps between edges, decided a 100 uV and a 30 uV input wrongly at ss_hot (design notes).
 
 * phase 1 early
 XMN7 early1b core1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5: a sharp edge into both splitter paths
