@@ -23,9 +23,9 @@ cdout dout 0 20f
 * Latch step control: the bench-only source and capacitor below make the step control follow each
 * rising edge of the comparator clock and keep the steps at most 0.31 ns from the rising clk edge
 * until then. With longer steps there the set-reset latch behind the StrongARM jumped before the
-* clock. Device bypass is on; it moved the sine residual by 0.12 mVrms. An x2 of some tens of microvolts is
-* inside the solver's tolerance and may be decided either way here; the comparator bench judges
-* those decisions with steps of at most 0.5 ns (design notes).
+* clock. Device bypass is on; it moved the sine residual by 0.12 mVrms. An x2 of some tens of
+* microvolts is inside the solver's tolerance and may be decided either way here; the comparator
+* bench judges those decisions with steps of at most 0.5 ns (design notes).
 .options method=gear bypass=1 klu
 bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/2n) : 0) : 0
 cstep latchphase 0 1p
