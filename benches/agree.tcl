@@ -23,6 +23,7 @@ proc deck {u} {
         ".include $root/spice/bm_integ2.spice" \
         ".include $root/spice/bm_modulator.spice" \
         ".include $root/benches/sources.spice" \
+        ".include $root/benches/latch_step.spice" \
         "vdd vdd 0 $::env(SIGNOFF_VDD)" \
         "vsp sourcep 0 [expr {0.9 + $half}]" \
         "vsn sourcen 0 [expr {0.9 - $half}]" \
@@ -34,8 +35,7 @@ proc deck {u} {
         "xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator" \
         "cdout dout 0 20f" \
         ".options method=gear bypass=1 klu" \
-        "bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/2n) : 0) : 0" \
-        "cstep latchphase 0 1p" \
+        "xstep clk xdut.latch latch_step" \
         ".tran 5n $stop 0 20n" \
         ".save v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n) v(xdut.latch)" \
         ".control" \

@@ -1,5 +1,6 @@
 balancedmodulator comparator: decisions on small held inputs with the real comparator clock
 .include benches/sources.spice
+.include benches/latch_step.spice
 .param period=976.5625n
 
 * supplies, clock and bias
@@ -70,19 +71,12 @@ crs rsts 0 100f
 crsb rstsb 0 100f
 cdout dout 0 20f
 
-* Step control for the latch, as in the whole-modulator benches: the truncation-error check on this
-* bench-only capacitor resolves each rising edge of the comparator clock in about forty steps, and
-* keeps the steps at most 0.31 ns from the rising clk edge until then. With gear and steps near
-* 1 ns the StrongARM latch can take a numerical imbalance of millivolts at that edge, or have its
-* regeneration damped so that it sits balanced until its reset. With steps of up to 1.7 ns in the
-* wait before it, the set-reset latch jumped to its other state in the whole modulator (design
-* notes). The source draws no current. Device bypass stays off and no step is longer than 0.5 ns:
-* the preamplifier holds only 38 to 114 uV for the 10 and 30 uV inputs, well inside the solver's
-* tolerance on its 0.65 V nodes, and with 20 ns steps between the edges such a decision at ff_cold
-* or ss_hot came out either way once the clock generator's NMOS went to L=0.18 (design notes).
+* The latch step control of the whole-modulator benches, with device bypass off and no step longer
+* than 0.5 ns. The preamplifier holds only 38 to 114 uV for the 10 and 30 uV inputs, well inside the
+* solver's tolerance on its 0.65 V nodes, and with 20 ns steps between the edges such a decision at
+* ff_cold or ss_hot came out either way once the clock generator's NMOS went to L=0.18 (design notes).
 .options method=gear klu
-bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(latch)/{vdd}) + (v(latch) < {vdd/2} ? sin(2*pi*time/2n) : 0) : 0
-cstep latchphase 0 1p
+xstep clk latch latch_step
 .tran 5n {28*period} 0 0.5n
 .save v(dout) v(diff) v(latch)
 .control

@@ -3,6 +3,7 @@ balancedmodulator power: supply power over 32 cycles after 16, mid-scale input
 .include spice/bm_integ2.spice
 .include spice/bm_modulator.spice
 .include benches/sources.spice
+.include benches/latch_step.spice
 .param period=976.5625n
 
 * supplies and sources (the bias current is drawn from vdd too)
@@ -20,8 +21,7 @@ cdout dout 0 20f
 
 * The latch step control and device bypass of the sine bench (tone.sp, design notes).
 .options method=gear bypass=1 klu
-bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/2n) : 0) : 0
-cstep latchphase 0 1p
+xstep clk xdut.latch latch_step
 .tran 5n {48*period} 0 20n
 .save i(vdd)
 .meas tran supply_current avg i(vdd) from={16*period} to={48*period}

@@ -3,6 +3,7 @@ balancedmodulator startup: 10 us supply ramp with rst held for 32 cycles after i
 .include spice/bm_integ2.spice
 .include spice/bm_modulator.spice
 .include benches/sources.spice
+.include benches/latch_step.spice
 .param period=976.5625n ramp=10u
 
 * supply ramp; rst follows the supply and is released 32 cycles after the ramp
@@ -21,8 +22,7 @@ cdout dout 0 20f
 
 * The latch step control and device bypass of the sine bench (tone.sp, design notes).
 .options method=gear bypass=1 klu
-bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/2n) : 0) : 0
-cstep latchphase 0 1p
+xstep clk xdut.latch latch_step
 .tran 5n 54.2u 0 20n uic
 .save v(xdut.rsts) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vicm) v(xdut.xint1.sump) v(xdut.xint1.sumn)
 

@@ -3,6 +3,7 @@ balancedmodulator tone: 0.5 FS sine at 2 kHz through the whole modulator, 640 cy
 .include spice/bm_integ2.spice
 .include spice/bm_modulator.spice
 .include benches/sources.spice
+.include benches/latch_step.spice
 .param period=976.5625n
 
 * supplies and sources
@@ -19,16 +20,12 @@ vrst rst 0 pwl(0 {vdd} {31.5*period} {vdd} {31.5*period+1n} 0)
 xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator
 cdout dout 0 20f
 
-* 32 cycles of reset, the minimum from power-up, then 640 cycles and margin for the synchroniser
-* Latch step control: the bench-only source and capacitor below make the step control follow each
-* rising edge of the comparator clock and keep the steps at most 0.31 ns from the rising clk edge
-* until then. With longer steps there the set-reset latch behind the StrongARM jumped before the
-* clock. Device bypass is on; it moved the sine residual by 0.12 mVrms. An x2 of some tens of
-* microvolts is inside the solver's tolerance and may be decided either way here; the comparator
-* bench judges those decisions with steps of at most 0.5 ns (design notes).
+* 32 cycles of reset, the minimum from power-up, then 640 cycles and margin for the synchroniser.
+* Device bypass is on; it moved the sine residual by 0.12 mVrms. An x2 of some tens of microvolts
+* is inside the solver's tolerance and may be decided either way here; the comparator bench judges
+* those decisions with steps of at most 0.5 ns (design notes).
 .options method=gear bypass=1 klu
-bstep latchphase 0 v = v(clk) > {vdd/2} ? sin(8*pi*v(xdut.latch)/{vdd}) + (v(xdut.latch) < {vdd/2} ? sin(2*pi*time/2n) : 0) : 0
-cstep latchphase 0 1p
+xstep clk xdut.latch latch_step
 .tran 5n 660.15625u 0 20n
 .save v(dout) v(xdut.rsts) v(xdut.latch)
 .control
