@@ -1,6 +1,5 @@
 balancedmodulator comparator: decisions on small held inputs with the real comparator clock
 .include benches/sources.spice
-.include benches/latch_step.spice
 .param period=976.5625n
 
 * supplies, clock and bias
@@ -71,12 +70,12 @@ crs rsts 0 100f
 crsb rstsb 0 100f
 cdout dout 0 20f
 
-* The latch step control of the whole-modulator benches, with device bypass off and no step longer
-* than 0.5 ns. The preamplifier holds only 38 to 114 uV for the 10 and 30 uV inputs, well inside the
-* solver's tolerance on its 0.65 V nodes, and with 20 ns steps between the edges such a decision at
-* ff_cold or ss_hot came out either way once the clock generator's NMOS went to L=0.18 (design notes).
-.options method=gear klu
-xstep clk latch latch_step
+* No step is longer than 0.5 ns, reltol is 1e-4 and device bypass is off. The preamplifier holds
+* only 38 to 114 uV for the 10 and 30 uV inputs, inside the default reltol of 1e-3 on its 0.65 to
+* 1.1 V nodes, and at that tolerance the bench decided 100 and 30 uV inputs wrongly at sf_cold while
+* steps of at most 0.05 ns decided them right (design notes). The latch step source of the
+* whole-modulator benches is left out: at this tolerance its jump at the clk edge stops the run.
+.options method=gear klu reltol=1e-4
 .tran 5n {28*period} 0 0.5n
 .save v(dout) v(diff) v(latch)
 .control

@@ -462,3 +462,22 @@ with 8-cycle windows against 1.18 mV with 16. The bench now uses 8-cycle windows
 sample instead of 53). The resonator bench read g = 0.000345 at tt with 16-cycle windows against
 0.000380 with its 32-cycle windows on the same circuit, so its first window still carries a
 transient of the release; it keeps 32 cycles, and the figure may carry part of that transient.
+
+Comparator bench tolerance at sf_cold
+-------------------------------------
+
+With steps of at most 0.5 ns at the default reltol of 1e-3, the comparator bench decided 10 of its
+27 held inputs wrongly at sf_cold (the +/-100 uV and +/-30 uV inputs and two of -10 uV), with no late
+or unclocked change (``signoff sim benches/crossed.toml comparator --corner sf_cold``, schematic).
+The same deck decided all 27 right with steps of at most 0.05 ns, and also with 0.5 ns steps at
+reltol 1e-4 (both rerun in copies of that run folder). The preamplifier outputs sit between 0.65
+and 1.1 V, so the default tolerance leaves them about a millivolt of freedom, against the 38 to
+380 uV that these inputs put across them. The circuit decides right, and the bench was not fine
+enough to show it.
+
+The bench now runs at reltol 1e-4, which costs about 18 % more time points. The latch step source of
+the whole-modulator benches had to go from this bench: its value jumps where clk crosses VDD/2, and
+at reltol 1e-4 the run stopped there with a time step too small. With steps of at most 0.5 ns the
+truncation-error control follows the comparator clock edge on its own, and the bench decides all 27
+inputs right at tt, ss_hot, ss_cold and ff_cold with no late or unclocked change
+(``signoff sim signoff/modulator.toml comparator`` at the four corners).
