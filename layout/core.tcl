@@ -516,14 +516,16 @@ proc draw_ota1 {} {
 
 # ---------------------------------------------------------------- bm_sc1
 
-# Unit capacitor array. Each name is one unit: IP and IN are Ci1 of the two halves, SP and SN are
-# Cs1, and a ring of dummy units surrounds the twelve. The halves mirror each other about the
-# vertical centre line. Five units in a 3 x 4 array cannot share the centroid of one, so each Ci1
-# centroid sits 0.2 unit pitch from its Cs1, along the rows.
+# Unit capacitor array, top row first. Each name is one unit: IP and IN are Ci1 of the two halves,
+# SP and SN are Cs1, and a ring of dummy units surrounds the sixteen. A half turn about the array
+# centre maps one half onto the other. A mirror about the vertical centre line, as the 3 x 4 array
+# had, would leave each Ci1 centroid 4/7 of a unit pitch above or below its Cs1. With the half turn
+# each Ci1 centroid falls exactly on its Cs1 unit.
 set sc1_array {
-    {IN IP IN IP}
-    {IP SP SN IN}
-    {IP IN IP IN}
+    {IN IP IN IN}
+    {IP IN SN IN}
+    {IP SP IP IN}
+    {IP IP IN IP}
 }
 
 # unit type: top plate net, bottom plate net

@@ -89,16 +89,20 @@ XDRSHPA crp phi2 crp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=
 XDRSHPB crn phi2 crn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
 
 * integrating capacitors
-XCIP1 sump x1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Ci1 = 5 x Cs1 unit
+XCIP1 sump x1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Ci1 = 7 x Cs1 unit, so x1 stays inside the OTA1 output swing at 0.8 FS
 XCIP2 sump x1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
 XCIP3 sump x1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
 XCIP4 sump x1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
 XCIP5 sump x1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
-XCIN1 sumn x1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Ci1 = 5 x Cs1 unit
+XCIP6 sump x1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
+XCIP7 sump x1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
+XCIN1 sumn x1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ as XCIP1
 XCIN2 sumn x1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
 XCIN3 sumn x1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
 XCIN4 sumn x1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
 XCIN5 sumn x1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
+XCIN6 sumn x1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
+XCIN7 sumn x1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ Cs1 unit
 
 * reset
 XMRSUM sump rsts sumn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15 lvt: 1.4 kOhm at vicm 0.45 V, ss cold

@@ -9,7 +9,7 @@ XDINPNA x1p phi1b x1p vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as
 XDINPNB botap phi1b botap vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
 XDINPPA x1p phi1 x1p vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
 XDINPPB botap phi1 botap vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
-XCSAP topp botap sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51 $ 150 fF
+XCSAP topp botap sky130_fd_pr__cap_mim_m3_1 W=10.105 L=10.105 $ 212 fF, 7/5 of 151 fF with Ci1, so x2 and the loop keep their scaling
 
 * dac branch p
 XCSBP topp botbp sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33 $ 60 fF
@@ -39,7 +39,7 @@ XDINNNA x1n phi1b x1n vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as
 XDINNNB botan phi1b botan vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
 XDINNPA x1n phi1 x1n vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
 XDINNPB botan phi1 botan vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
-XCSAN topn botan sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51 $ 150 fF
+XCSAN topn botan sky130_fd_pr__cap_mim_m3_1 W=10.105 L=10.105 $ 212 fF, 7/5 of 151 fF with Ci1, so x2 and the loop keep their scaling
 
 * dac branch n
 XCSBN topn botbn sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33 $ 60 fF
@@ -86,8 +86,8 @@ XMRXN x2p rsts x2n vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.
 XMRXP x2p rstsb x2n vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ TG partner of the NMOS
 
 * wire loads
-CWAP botap vss 2.6f $ estimated wire load, Cs2a bottom plate
-CWAN botan vss 2.6f $ estimated wire load, Cs2a bottom plate
+CWAP botap vss 3.7f $ estimated wire load, Cs2a bottom plate, grown with its area
+CWAN botan vss 3.7f $ estimated wire load, Cs2a bottom plate, grown with its area
 CWBP botbp vss 1f $ estimated wire load, Cs2b bottom plate
 CWBN botbn vss 1f $ estimated wire load, Cs2b bottom plate
 CWXP x2p vss 6.8f $ estimated wire load, Ci2 bottom plate
