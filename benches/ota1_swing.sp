@@ -1,4 +1,4 @@
-balancedmodulator ota1_swing: OTA1 differential DC gain with x1 held at +0.9 V and -0.9 V
+balancedmodulator ota1_swing: OTA1 differential DC gain with x1 held at +0.6 V and -0.6 V
 .include benches/sources.spice
 .include benches/phases.spice
 .param cm_shift=0
@@ -30,10 +30,12 @@ ccm cmhold 0 1
 ecmfb cmfb 0 cmhold 0 1
 
 .control
-let extreme = 0.9
+* x1 settles within +/-0.49 V at 0.8 FS (whole modulator from reset, ss_hot and ss_cold), so the
+* hold is 0.1 V beyond that
+let extreme = 0.6
 set reached = 1
 
-* x1 at +0.9 V, -0.9 V and zero
+* x1 at +0.6 V, -0.6 V and zero
 * The output devices are not probed: the extracted cell renames them.
 foreach level 1 -1 0
   let value = $level * extreme

@@ -45,6 +45,7 @@ xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1
 .meas tran x2minus param='x2minusp-x2minusn'
 .meas tran step_plus param='(x1b-x1a)/32'
 .meas tran step_minus param='(x1c-x1b)/32'
-* g = 0.75 Cr/Ci1 and dX1 = -(Cr/Ci1) X2 per cycle
-.meas tran g param='-0.75*(step_plus-step_minus)/(x2plus-x2minus)'
+* One loop unit of x2 is 2 Cs2a/Ci2 = 1.05 times the volts of one of x1, so with
+* dX1 = -(Cr/Ci1) X2 per cycle the loop's g is 1.05 Cr/Ci1
+.meas tran g param='-1.05*(step_plus-step_minus)/(x2plus-x2minus)'
 .end

@@ -5,7 +5,7 @@ balancedmodulator settling: first integrator on the largest packet, normal and t
 .include benches/sources.spice
 .param period=976.5625n release=16 stretch=1 sign=1
 
-* +/-0.8 V input against the opposite DAC code: 0.36 V of x1 in one phase 2
+* +/-0.8 V input against the opposite DAC code: 0.26 V of x1 in one phase 2
 * stretch holds clk low after the packet cycle starts, so only its phase 2 is longer; ibias_scale is
 * for the low-bias run of make corners
 .param ibias_scale=1

@@ -1,15 +1,15 @@
-balancedmodulator settling_swing: first integrator on the largest packet from x1 near 0.55 V to 0.9 V, both signs
+balancedmodulator settling_swing: first integrator on the largest packet from x1 near 0.35 V to 0.6 V, both signs
 .include spice/bm_integ1.spice
 .include spice/bm_integ2.spice
 .include benches/stage1.spice
 .include benches/sources.spice
 .param period=976.5625n release=16 stretch=1 sign=1
 
-* Two packets of 0.27 V (+/-0.35 V input against the opposite DAC code) take x1 to about 0.55 V, and
-* a third at +/-0.8 V adds 0.36 V. The input steps in the phase 2 of the second packet. stretch holds
+* Two packets of 0.17 V (+/-0.2 V input against the opposite DAC code) take x1 to about 0.34 V, and
+* a third at +/-0.8 V adds 0.26 V. The input steps in the phase 2 of the second packet. stretch holds
 * clk low from the third packet's phase 2 on, so only that phase is longer.
-vsp sourcep 0 pwl(0 {0.9+0.175*sign} {(release+1.75)*period} {0.9+0.175*sign} {(release+1.75)*period+1n} {0.9+0.4*sign})
-vsn sourcen 0 pwl(0 {0.9-0.175*sign} {(release+1.75)*period} {0.9-0.175*sign} {(release+1.75)*period+1n} {0.9-0.4*sign})
+vsp sourcep 0 pwl(0 {0.9+0.1*sign} {(release+1.75)*period} {0.9+0.1*sign} {(release+1.75)*period+1n} {0.9+0.4*sign})
+vsn sourcen 0 pwl(0 {0.9-0.1*sign} {(release+1.75)*period} {0.9-0.1*sign} {(release+1.75)*period+1n} {0.9-0.4*sign})
 vdd vdd 0 {vdd}
 xinput sourcep sourcen inp inn bench_input
 xref refp refn bench_reference
