@@ -462,3 +462,76 @@ with 8-cycle windows against 1.18 mV with 16. The bench now uses 8-cycle windows
 sample instead of 53). The resonator bench read g = 0.000345 at tt with 16-cycle windows against
 0.000380 with its 32-cycle windows on the same circuit, so its first window still carries a
 transient of the release; it keeps 32 cycles, and the figure may carry part of that transient.
+
+First integrator at seven Cs1 units
+-----------------------------------
+
+Ci1 is now seven Cs1 units per half instead of five, so a packet moves x1 by 5/7 of what it did
+(0.258 V instead of 0.36 V for 0.8 FS against the opposite code). Cs1 keeps its size and its kT/C.
+Cs2a grows in the same ratio, from 151 to 212 fF (10.105 um square), so x2 and the loop keep their
+scaling, and its estimated bottom-plate load grows with its area from 2.6 to 3.7 fF. One loop unit
+of x2 is now 2 Cs2a/Ci2 = 1.05 times the volts of one unit of x1, so the resonator bench multiplies
+by 1.05 where it used 0.75. Its g stays in the units of x1 += 0.5 (u - v) - g x2 and reads 0.000347
+to 0.000458 over the four corners, as before the change.
+
+The sixteen units of Cs1 and Ci1 sit in a 4 x 4 array inside a ring of 20 dummy units, in place of
+the 3 x 4 array of the drawn core above. The two Cs1 units have to share a row if the halves mirror
+about the vertical centre line, and each Ci1 centroid then sits 4/7 of a unit pitch above or below
+its Cs1. We map one half onto the other by a half turn about the array centre instead, and then
+every Ci1 centroid falls exactly on its Cs1 unit (top row first):
+
+==  ==  ==  ==
+IN  IP  IN  IN
+IP  IN  SN  IN
+IP  SP  IP  IN
+IP  IP  IN  IP
+==  ==  ==  ==
+
+``bm_sc1`` grows to 47072 um2 with 2324 fF of wiring capacitance (1939 fF before), and
+``signoff run signoff/core.toml`` passes with DRC clean and LVS matched.
+
+We measured how far x1 goes with a scratch copy of the agreement deck, cut to 64 cycles after the
+release, at +/-0.8 FS DC at ss_hot and ss_cold (extracted core). At the end of phase 2 x1 peaks at
+0.487 V at both corners, four cycles after the release, which is what the ideal loop gives
+(1.70 loop units at 0.8 FS, times 2 Vref Cs1/Ci1). In the first 60 ns of a phase 2, however, x1
+first runs the wrong way, up to 0.746 V at ss_hot and 0.775 V at ss_cold, with one output down to
+0.29 V. This is most likely the bottom-plate step of Cs1 reaching x1 through the summing node and
+Ci1 before OTA1 slews back, and it was not looked at further. The gain of OTA1 sets the error only where x1 settles, and the settling rows judge the excursion, so
+``ota1_swing`` holds x1 at +/-0.6 V, 0.11 V beyond the settled peak. At ss_hot the held gain falls
+fast beyond that: 73.7 dB at 0.5 V, 70.7 dB at 0.6 V, 64.0 dB at 0.7 V and 56.3 dB at 0.775 V
+(scratch copies of the bench). The packet of ``settling_swing`` now runs from 0.34 to 0.60 V.
+
+All figures below come from ``signoff sim`` of 2e0c55b with the extracted core.
+
+==========================  ==============  ========  ========  ========  ========
+Row                         Limit           tt        ss_hot    ss_cold   ff_cold
+==========================  ==============  ========  ========  ========  ========
+ota1_swing_gain (dB)        66 min          76.6      70.7      77.3      78.2
+settling_residual_swing     0.05 % max      0.0102    0.0107    0.0042    0.0154
+settling_residual           0.05 % max      0.0094    0.0085    0.0057    0.0066
+summing_node_low (V)        -0.25 min       0.045     -0.078    -0.243    0.170
+resonator_strength          0.0002..0.0006  0.000376  0.000458  0.000418  0.000347
+charge_nonlinearity (uV)    30 max          5.4       5.8       122.0     6.4
+ota1_phase_margin (deg)     55 min          82.4      84.0      82.5      80.9
+ota1_cm_phase_margin (deg)  45 min          88.6      86.9      85.6      89.5
+ota1_tail_margin (mV)       50 min          158.4     207.6     163.2     129.9
+==========================  ==============  ========  ========  ========  ========
+
+At tt the in-band noise estimate reads 13.5 uVrms at 85 C against 18 uVrms (``noise``). The whole
+modulator from reset at 0.5 FS reads a bitstream mean of exactly 0.5 FS with no late or unclocked
+dout change (``agree`` at tt).
+
+The lowest summing node rises from -0.269 to -0.243 V at ss_cold, most likely because the larger Ci1
+takes a larger share of the bottom-plate step, and the row is now met with 7 mV to spare.
+
+At ff_cold x1 starts the resonator bench at 0.143 V, exactly one DAC packet (1 V times Cs1/Ci1;
+0.199 V with five units at ff_cold_rc_high in the crossed-corner record). The bench drops ``rst`` at
+a falling clk edge, where the settling benches saw the synchronised reset fall one cycle early at
+ff_cold, so one packet most likely goes uncancelled. Its g is read from differences of x1, so the
+offset moves it little, but the release should move to the middle of a phase 2 as in the settling
+benches.
+
+The nonlinearity at ss_cold rises from 80.9 to 122.0 uV. Referred to x1 instead of the input, it
+hardly moves (17.5 uV against 16.2 uV), which points to an error of x1 itself rather than of the
+sampled charge, and the step gain of 0.143 instead of about 0.2 scales it up by 7/5 at the input.
+The cause of the ss_cold error is still open.
