@@ -245,9 +245,8 @@ own guard ring, in one row with a metal 3 channel above it (sources, drains, wel
 one below it (gates). Every pin reaches its track on a metal 2 strap, every capacitor terminal on a
 metal 4 stub, and a net with pins in both channels gets a metal 2 bridge at the end of the row. The
 OTA1 pair is 16 units of 18.75/2 in A B B A B A A B order with a dummy unit at each end, all in one
-well on ``tail``. The twelve 27.24 um MIM units of Cs1 and Ci1 sit in a 3 x 4 array inside a ring of
-18 dummy units. Its two halves mirror each other, and each Ci1 centroid is 0.2 unit pitch from its
-Cs1. Top plates leave on metal 5, bottom plates on metal 2, and the dummy ring is one metal 4 net on
+well on ``tail``. The 27.24 um MIM units of Cs1 and Ci1 sit in one array inside a ring of dummy
+units (4 x 4 since Ci1 went to seven units, below; first 3 x 4). Top plates leave on metal 5, bottom plates on metal 2, and the dummy ring is one metal 4 net on
 ``vss``. The two resonator capacitors are 1.33 um square MIM capacitors in the switch row, between
 the NMOS and PMOS groups. Both their plates go to the upper channel. Every track carries a label
 with its schematic net name, so the benches can probe inner nets such as ``topp`` and ``tail`` in
@@ -366,7 +365,7 @@ above ``vocm``, 70.3 dB 110 mV below), 76.3 dB at tt, 76.8 dB at ss_cold and 78.
 (``ota1_swing`` with a scratch swing sweep). Six units leave 59 dB at ss_hot. Cs2a must grow from
 150 to 210 fF in the same ratio, so x2 and the loop do not change and Cs1 keeps its kT/C. The
 resonator row measures the change of x1 per cycle, which then reads 5/7 of today's g, so its window
-has to be restated with the change. The fix touches ``bm_sc1`` and ``bm_sc2`` and is not taken yet.
+has to be restated with the change. The fix is taken (First integrator at seven Cs1 units, below).
 
 The settling residual of a full-scale packet that ends at +/-0.9 V stays small (0.025 % at ss_hot,
 row ``settling_residual_swing``), because it compares the packet with a ten times longer phase 2 that
