@@ -413,8 +413,8 @@ two fingers of 1 did not help (14,425). The DC curves of the 2/0.15 NMOS at -40 
 tighter gmin, abstol, vntol or itl4 changed nothing, so the cost is in the kit's L=0.15 NMOS
 model in a transient at -40 C. With every ``bm_clkgen`` NMOS at L=0.18 the block alone took 19,082
 iterations at ff_cold and the 64-cycle tone stretch at ff_cold 143,443 against 222,608, while tt
-stayed at 129,771 against 129,434 (that run also had the comparator's NMOS at 0.18). ``bm_clkgen`` now draws its NMOS at L=0.18, except the two
-of the comparator clock driver (below). The OTA switches and the comparator keep L=0.15: the
+stayed at 129,771 against 129,434 (that run also had the comparator's NMOS at 0.18). ``bm_clkgen``
+now draws every NMOS at L=0.18 (the comparator clock driver since the run below). The OTA switches and the comparator keep L=0.15: the
 comparator at 0.18 as well changed the ff_cold stretch by less than 1 %, and the rest of the
 excess (11 %) was not traced further.
 
@@ -422,7 +422,10 @@ With every ``bm_clkgen`` NMOS at 0.18 the comparator bench read 2 wrong decision
 -100 uV after +100 uV and at -30 uV after -100 uV, with the bench setting; with 0.5 ns steps all 27
 were right, with 5 ns steps still 2 wrong, and with the two NMOS of the comparator clock driver
 (XMN48, XMN49) back at 0.15 all 27 were right. The slower comparator clock edge left those two
-decisions to the numerical error of the bench setting. The driver stays at 0.15.
+decisions to the numerical error of the bench setting. The driver stayed at 0.15 until the
+comparator bench ran with steps of at most 0.5 ns, and at 0.18 that bench reads no wrong decision,
+no late and no unclocked change at tt, ss_hot, ss_cold and ff_cold (comparator bench on the
+circuit of b1401cb, schematic).
 
 With that clock generator the DC runs at ff_cold (0 and 0.5 FS) each showed two dout changes while
 the comparator clock was low: the set-reset latch went from high to low about 4 ns after the rising
