@@ -394,9 +394,8 @@ The clock generator bench loads every clock line with the real switch network, s
 core came onto those lines too. The skew of the complementary pairs rose from 9.7 ps to 41.2 ps
 (tt), 56.6 ps (ss_hot), 86.3 ps (ss_cold) and 44.0 ps (ff_cold) against the 15 ps of the row
 (clkgen, final clean-clone run of 98cdad5). The final stage of each line was sized for the gate
-capacitance it drives, without the wiring. Which lines of a pair differ most, and whether resizing
-their final stages or balancing their wiring in the layout is the better fix, is not looked at
-yet, and the row is on the pending list.
+capacitance it drives, without the wiring. The causes and the resized stages are described under
+"Clock pair skew on the drawn core, resized" below.
 
 Simulation time at -40 C
 ------------------------
@@ -465,3 +464,92 @@ with 8-cycle windows against 1.18 mV with 16. The bench now uses 8-cycle windows
 sample instead of 53). The resonator bench read g = 0.000345 at tt with 16-cycle windows against
 0.000380 with its 32-cycle windows on the same circuit, so its first window still carries a
 transient of the release; it keeps 32 cycles, and the figure may carry part of that transient.
+
+Clock pair skew on the drawn core, resized
+------------------------------------------
+
+We traced the skew with a copy of the clkgen deck that writes out every crossing of each line and
+of the two nodes before its final stage (extracted core, tt and ss_hot, before any change). The
+phi2 pair was worst: phi2b crossed 34 to 40 ps after phi2 when phi2 rose and 20 to 26 ps after it
+when phi2 fell at tt, and 66 to 74 ps and 16 to 23 ps at ss_hot. Next came phi1eb, 20 ps (tt) and
+44 ps (ss_hot) late when phi1e rose, and phi1b, 7 and 27 ps late when phi1 rose. Three causes
+showed up:
+
+- The wiring evens out the loads that the final stages were sized for. phi2b's 1/2.5 stage was
+  sized for 14 fF of gates and phi2's 1.6/4 stage for 16 fF plus the feedback and comparator clock
+  gates, but each line also carries 25 to 26 fF of wiring. phi2b then fell 39 ps after phi2 rose
+  through the final stages alone (tt).
+- At every edge one line's final stage pulls up while the other's pulls down. With final-stage
+  delays of 100 to 220 ps, the shift of the NMOS to PMOS balance from corner to corner parts the
+  two crossings by tens of picoseconds (phi1 rising through its stage in 137 ps and phi1b falling in
+  148 ps at tt, 180 and 215 ps at ss_hot).
+- The splitter inverters of phi1e and phi2e (NMOS 0.64 and 0.7 wide) were sized with the NMOS at
+  L=0.15. At L=0.18 their output fell 17 to 20 ps slower than it rose (tt).
+
+Doubling the final stages for their loads brought the worst pair to 32 ps (tt), 50 ps (ss_hot),
+52 ps (ss_cold) and 22 ps (ff_cold), but the crossings of the phase pairs still moved by up to
+38 ps from one corner to another. Pass gates 1.3 to 1.5 times as wide as before, with the splitter
+inverters' PMOS 12 % wider, narrowed that spread: from tt to ss_cold, phi1's rising crossing moved 6 ps instead of 20, phi1e's 21 instead of 31, phi2's 12
+instead of 19 and phi2e's 9 instead of 23. Each pair was then trimmed with its splitter and final
+stage widths so that its crossings sit near the middle of that spread. Note that a wider final
+stage on the pass-gate line makes its crossing later, not earlier: the pass gate then charges a
+larger gate, and phi1b fell 9 ps later at ss_cold with a stage about 20 % wider. The trim therefore acts
+on the inverter line and on the splitter inverters. The comparator clock driver is at L=0.18 in
+this version too.
+
+The clock rows on the extracted core (clkgen bench, signoff sim of c460acd):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Skew (ps)
+     - Worst pair
+     - Gap (ns)
+     - Early lead (ns)
+     - Slowest edge (ns)
+   * - tt
+     - 11.6
+     - phi1e
+     - 17.20
+     - 6.24
+     - 0.136
+   * - ss_hot
+     - 13.2
+     - phi2e
+     - 27.52
+     - 9.94
+     - 0.177
+   * - ss_cold
+     - 10.8
+     - phi1e
+     - 24.59
+     - 8.69
+     - 0.190
+   * - ff_cold
+     - 12.5
+     - phi1
+     - 10.65
+     - 3.85
+     - 0.105
+
+Every pair stays within 15 ps at the four corners, but not within 10 ps. The spread that is left
+comes from the pull-up against pull-down at the final stages. From the final-stage delays we
+expect about 1 ps per fF of gate added to one line of the phase pairs (an estimate, not
+simulated), so a few micrometres more switch width on one line uses up part of the margin.
+The per-edge copy of the deck, run without the bench's ngspice settings (``ngbehavior=hsa`` and the
+rest of the ``.spiceinit`` that signoff writes) and saving the nodes before the final stages too,
+agreed with the bench within 0.1 ps at tt and 0.8 ps at ss_hot on the first version, but on this
+one it read 12.2 ps at ss_hot (dacn) where the bench reads 13.2 ps (phi2e), with single pairs
+3 to 6 ps apart. The figures of this section therefore carry a few picoseconds of numerical
+uncertainty, which is about the margin left at ss_hot.
+
+The crossed corners of ``benches/crossed.toml`` part NMOS from PMOS further. There the same
+version reads 24.2 ps at fs_hot (phi1e, with the DAC pairs at 20 to 22 ps), 9.3 ps at sf_hot,
+11.4 ps at fs_cold and 19.7 ps at sf_cold (phi1, with rsts at 15.6 ps), on the extracted core. The
+first version read 20.4 ps on phi1 at fs_hot with the schematic loads. We also tried, on a single
+pair with lumped loads at all eight corners, a final stage on the pass-gate line whose NMOS gate is
+fed through a PMOS-heavy pass gate and whose PMOS gate through an NMOS-heavy one, so that each edge
+of that line passes one pull-up and one pull-down. Its crossings spread over 10 to 27 ps, no less
+than with the larger pass gate (9 and 21 ps), and its final stage conducts from both rails during
+part of each edge, so it is not taken.

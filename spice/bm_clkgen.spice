@@ -20,10 +20,10 @@ XMP6 core2 feedback1 core2_stack vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 a
 
 * Each complementary pair is split from one node by an inverter and an always-on pass gate, and
 * each line has its own final inverter for its load, so a dummy's gate switches with its main
-* device's gate. The loads include the drawn core's wiring, 25 to 40 fF on each phase line. At every
+* device's gate. The loads include the drawn core's wiring, 25 to 41 fF on each phase line. At every
 * edge one line's final stage pulls up while the other's pulls down, so the corners part the two
 * crossings by their NMOS to PMOS balance. The pass gates are made larger than a delay match needs,
-* which halves that spread, and each pair's widths are then trimmed so that its crossings sit near
+* which narrows that spread, and each pair's widths are then trimmed so that its crossings sit near
 * the middle of it at the four corners.
 * Every NMOS is at L=0.18 rather than 0.15: at -40 C the kit's L=0.15 NMOS needs up to seven times
 * the Newton iterations in a transient (this block alone, ff_cold), L=0.18 the same as at 27 C. The
