@@ -52,8 +52,8 @@ set sc1_sizes {
     XDINPPB pfet_01v8_lvt 2   0.35 1
     XMDPPN  nfet_01v8_lvt 4   0.15 1
     XMDPPP  pfet_01v8_lvt 8   0.35 1
-    XMDNPN  nfet_01v8_lvt 4   0.15 1
-    XMDNPP  pfet_01v8_lvt 8   0.35 1
+    XMDNPN  nfet_01v8_lvt 1   0.3  1
+    XMDNPP  pfet_01v8_lvt 1   0.7  1
     XMTVPN  nfet_01v8_lvt 1   0.15 1
     XMTVPP  pfet_01v8_lvt 1   0.35 1
     XDTVPNA nfet_01v8_lvt 0.5 0.15 1
@@ -78,8 +78,8 @@ set sc1_sizes {
     XDINNNB nfet_01v8_lvt 1   0.15 1
     XDINNPA pfet_01v8_lvt 2   0.35 1
     XDINNPB pfet_01v8_lvt 2   0.35 1
-    XMDPNN  nfet_01v8_lvt 4   0.15 1
-    XMDPNP  pfet_01v8_lvt 8   0.35 1
+    XMDPNN  nfet_01v8_lvt 1   0.3  1
+    XMDPNP  pfet_01v8_lvt 1   0.7  1
     XMDNNN  nfet_01v8_lvt 4   0.15 1
     XMDNNP  pfet_01v8_lvt 8   0.35 1
     XMTVNN  nfet_01v8_lvt 1   0.15 1
