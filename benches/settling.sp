@@ -31,7 +31,35 @@ xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1
 * voltage is read from a copy of XMT at the same gate, source and drain voltages.
 etail tailcopy 0 xs.xint1.xota1.tail 0 1
 xtail tailcopy xs.vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=1
-.save v(x1p) v(x1n) v(xs.xint1.sump) v(xs.xint1.sumn) v(vdd) v(xs.xint1.xota1.tail) v(xs.rsts)
+* The switches that are off in phase 2 with a terminal on a summing node or a top plate (XMTVPN,
+* XMTVNN, XMRCMP, XMRCMN, XMRSUM) are copied at their terminal voltages, so the bench can add up
+* the charge their channels pass during the packet in either view. The drain current of a copy
+* leaves out its junction and overlap capacitances.
+etvpd tvpd 0 xs.xint1.xsc1.topp 0 1
+etvpg tvpg 0 xs.phi1e 0 1
+etvps tvps 0 xs.vicm 0 1
+xtvp tvpd tvpg tvps 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+etvnd tvnd 0 xs.xint1.xsc1.topn 0 1
+etvng tvng 0 xs.phi1e 0 1
+etvns tvns 0 xs.vicm 0 1
+xtvn tvnd tvng tvns 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ercpd rcpd 0 xs.xint1.sump 0 1
+ercpg rcpg 0 xs.rsts 0 1
+ercps rcps 0 xs.vicm 0 1
+xrcp rcpd rcpg rcps 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ercnd rcnd 0 xs.xint1.sumn 0 1
+ercng rcng 0 xs.rsts 0 1
+ercns rcns 0 xs.vicm 0 1
+xrcn rcnd rcng rcns 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ersumd rsumd 0 xs.xint1.sump 0 1
+ersumg rsumg 0 xs.rsts 0 1
+ersums rsums 0 xs.xint1.sumn 0 1
+xrsum rsumd rsumg rsums 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.save v(x1p) v(x1n) v(xs.xint1.sump) v(xs.xint1.sumn) v(vdd) v(xs.xint1.xota1.tail) v(xs.rsts) v(xs.phi2e)
++ @m.xtvp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtvn.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xrcp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrcn.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xrsum.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 
 * x1 from the end of the first phase 1 after the release, which holds the kick of the reset switches,
@@ -56,6 +84,13 @@ meas tran sumlown min v(xs.xint1.sumn) from=$&start to=$&stop
 let step = x1pstop - x1nstop - x1pstart + x1nstart
 let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 meas tran tail_low min margin from=$&start to=$&stop
+meas tran packet when v(xs.phi2e)=0.7 rise=1 td=$&start
+meas tran qtvp integ @m.xtvp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qtvn integ @m.xtvn.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrcp integ @m.xrcp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrcn integ @m.xrcn.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrsum integ @m.xrsum.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+let offcharge = abs(qtvp) + abs(qtvn) + abs(qrcp) + abs(qrcn) + abs(qrsum)
 
 alterparam sign = 1
 alterparam stretch = 10
@@ -74,6 +109,13 @@ meas tran sumlown min v(xs.xint1.sumn) from=$&start to=$&stop
 let step = x1pstop - x1nstop - x1pstart + x1nstart
 let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 meas tran tail_low min margin from=$&start to=$&stop
+meas tran packet when v(xs.phi2e)=0.7 rise=1 td=$&start
+meas tran qtvp integ @m.xtvp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qtvn integ @m.xtvn.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrcp integ @m.xrcp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrcn integ @m.xrcn.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrsum integ @m.xrsum.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+let offcharge = abs(qtvp) + abs(qtvn) + abs(qrcp) + abs(qrcn) + abs(qrsum)
 
 alterparam sign = -1
 alterparam stretch = 1
@@ -92,6 +134,13 @@ meas tran sumlown min v(xs.xint1.sumn) from=$&start to=$&stop
 let step = x1pstop - x1nstop - x1pstart + x1nstart
 let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 meas tran tail_low min margin from=$&start to=$&stop
+meas tran packet when v(xs.phi2e)=0.7 rise=1 td=$&start
+meas tran qtvp integ @m.xtvp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qtvn integ @m.xtvn.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrcp integ @m.xrcp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrcn integ @m.xrcn.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrsum integ @m.xrsum.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+let offcharge = abs(qtvp) + abs(qtvn) + abs(qrcp) + abs(qrcn) + abs(qrsum)
 
 alterparam sign = -1
 alterparam stretch = 10
@@ -110,6 +159,13 @@ meas tran sumlown min v(xs.xint1.sumn) from=$&start to=$&stop
 let step = x1pstop - x1nstop - x1pstart + x1nstart
 let margin = (v(vdd) - v(xs.xint1.xota1.tail) - @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 meas tran tail_low min margin from=$&start to=$&stop
+meas tran packet when v(xs.phi2e)=0.7 rise=1 td=$&start
+meas tran qtvp integ @m.xtvp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qtvn integ @m.xtvn.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrcp integ @m.xrcp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrcn integ @m.xrcn.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+meas tran qrsum integ @m.xrsum.msky130_fd_pr__nfet_01v8_lvt[id] from=$&packet to=$&stop
+let offcharge = abs(qtvp) + abs(qtvn) + abs(qrcp) + abs(qrcn) + abs(qrsum)
 
 * residual against the long phase, lowest summing node in the normal one, for each sign
 let residual = abs(tran1.step - tran2.step) / abs(tran2.step) * 100
@@ -122,6 +178,10 @@ echo "sum_low_v = $&tran1.sumlowp"
 echo "sum_low_v = $&tran1.sumlown"
 echo "sum_low_v = $&tran3.sumlowp"
 echo "sum_low_v = $&tran3.sumlown"
+let charge = tran1.offcharge * 1e18
+echo "off_charge_ac = $&charge"
+let charge = tran3.offcharge * 1e18
+echo "off_charge_ac = $&charge"
 echo "tail_margin_mv = $&tran1.tail_low"
 echo "tail_margin_mv = $&tran3.tail_low"
 let release_cycle = tran1.release / period
