@@ -462,3 +462,88 @@ with 8-cycle windows against 1.18 mV with 16. The bench now uses 8-cycle windows
 sample instead of 53). The resonator bench read g = 0.000345 at tt with 16-cycle windows against
 0.000380 with its 32-cycle windows on the same circuit, so its first window still carries a
 transient of the release; it keeps 32 cycles, and the figure may carry part of that transient.
+
+Nonlinearity at ss_cold on the extracted core
+---------------------------------------------
+
+The extracted core read 80.9 uV of sampled-charge nonlinearity at ss_cold against 23.5 uV on the
+schematic. We first suspected the switches that are off in the summing-node dip (XMTVPN, XMTVNN,
+XMRCMP, XMRCMN and XMRSUM, all 1/0.15 ``lvt`` with their gates at 0 V). Their channels do not carry
+it. We ran the final deck of the linearity bench at ss_cold by hand, with the phase sources of the
+extracted-core run, and integrated the drain current of each of the five over phase 2 of every
+input. At -0.8 V, where ``sumn`` dips to -0.269 V, the five together pass 0.25 aC, and less at every
+other input. One microvolt at the input is 1.5 aC on Cs1, so that is 0.2 uV. On the schematic
+core the dip reaches -0.35 V and they pass 4.5 aC, about 3 uV. At -40 C a 1/0.15 ``lvt`` device
+with its gate at 0 V and 0.15 V on its drain conducts 6 pA with its source at -0.25 V, 49 pA at
+-0.30 V and 0.4 nA at -0.35 V (ss, DC sweep), and the dip lasts some tens of nanoseconds.
+
+Swapping one cell at a time between the two views, and removing parts of the extracted wiring
+capacitance, placed the rise in the wiring of ``bm_ota1``:
+
+===================================================================  ==============
+Stage 1 cells in the run (ss_cold)                                   Nonlinearity
+===================================================================  ==============
+Both extracted                                                       80.9 uV
+Schematic ``bm_sc1``, extracted ``bm_ota1``                          77.4 uV
+Extracted ``bm_sc1``, schematic ``bm_ota1``                          29.0 uV
+Both schematic                                                       26.9 uV
+Both extracted, ``bm_ota1`` without its 205 wiring capacitances      28.8 uV
+Both extracted, each ``bm_ota1`` wiring capacitance averaged with
+its mirror image                                                     80.8 uV
+Both extracted, without the 65 fF on ``cmfb``                        72.5 uV
+Both extracted, without the 142 fF on the CMFB flying-capacitor
+nodes and ``vocm``                                                   29.4 uV
+===================================================================  ==============
+
+The wiring capacitance on the flying-capacitor nodes of the switched-capacitor CMFB
+(``flyoutp``, ``flyoutn``, ``flygatep``, ``flygaten``) and on ``vocm`` accounts for the whole rise,
+and a layout with mirror-image wiring would not remove it. The shape is the same in every run.
+The error is largest at +0.4 V and changes sign between +0.4 and +0.8 V, and at those inputs x1
+still moves in the last fifth of phase 2. At 0 V input it moves by 0.16 mV from 0.8 to 0.98 of
+the cycle with the extracted OTA1 and by 0.07 mV with the schematic one. The end-of-phase-2
+output common mode also follows the input by 1.2 mV with the extracted OTA1, against 0.3 mV. We
+have not yet found how those capacitances couple into that slow part of the settling, so the
+fix, in the CMFB of ``bm_ota1`` or its layout, is still open.
+
+The schematic core reads 26.9 uV in the same hand-run deck, close to the 30 uV limit, so the
+margin at ss_cold is small even without the layout.
+
+Summing-node dip and the DAC gates to refn
+------------------------------------------
+
+The dip comes from the bottom plate of Cs1 that falls to ``refn`` on the largest packet. A 2 kOhm
+resistance in series with every DAC gate in the hand-run linearity deck raised the lowest ``sumn``
+at ss_cold from -0.269 to -0.213 V, and 5 kOhm raised it to -0.167 V, while the nonlinearity went
+from 80.9 to 72.5 and 62.0 uV. The gates to ``refp`` are in the path that the row
+``sc1_input_dac_ron`` measures, which reads 9.17 kOhm at ss_cold against 10 kOhm, so we made only
+the gates to ``refn`` weaker. Their NMOS went from 4/0.15 to 1/0.3 and their PMOS from 8/0.35 to
+1/0.7 (XMDNPN, XMDNPP, XMDPNN, XMDPNP). At the start of the fall the bottom plate is still near 1.3
+V, where the PMOS carries most of the current, so the PMOS has to shrink as well. Gates of 1/0.15
+and 1/0.35 only reached -0.251 V in the hand-run deck. At ss_cold the new gate has 2.0 kOhm at 0.4 V
+(0.27 kOhm before) and 14.8 kOhm at 1.3 V, and the bottom plate still settles with a time constant
+near 3 ns. The DAC gates have no dummies, and ``sc1_input_dac_ron`` is unchanged.
+
+The settling bench now also prints ``off_charge_ac``, the charge that the channels of the five off
+switches pass during the packet, for each sign. It integrates the drain current of a copy of each
+switch held at that switch's terminal voltages, so it gives the same answer on either view. The
+figures below come from ``signoff sim signoff/modulator.toml settling`` at the four corners on the
+extracted core, after the change. Before it, ss_cold read -0.269 V.
+
+=======  =====================  =====================  ===================
+Corner   Lowest summing node    Off-switch charge      Settling residual
+=======  =====================  =====================  ===================
+tt       0.041 V                0.006 aC               0.0047 %
+ss_hot   -0.065 V               0.94 aC                0.0039 %
+ss_cold  -0.236 V               0.12 aC                0.0052 %
+ff_cold  0.155 V                below 0.001 aC         0.0044 %
+=======  =====================  =====================  ===================
+
+At ss_hot the channels pass the most charge even though the dip there is shallow, because the
+subthreshold current grows with temperature. That charge is still only 0.6 uV at the input. We
+left ``summing_node_low`` at -0.25 V. With these figures the channel charge does not set a
+tighter limit, and we did not measure the junctions that the limit was written for.
+
+With the change the nonlinearity reads 5.69 uV at tt, 7.72 uV at ss_hot, 59.7 uV at ss_cold
+and 5.35 uV at ff_cold (``signoff sim signoff/modulator.toml linearity`` at the four corners,
+extracted core). The slower fall of the bottom plate lowers the ss_cold figure from 80.9 uV, but
+the CMFB wiring of ``bm_ota1`` described above keeps it above the 30 uV limit.
