@@ -547,3 +547,5 @@ With the change the nonlinearity reads 5.69 uV at tt, 7.72 uV at ss_hot, 59.7 uV
 and 5.35 uV at ff_cold (``signoff sim signoff/modulator.toml linearity`` at the four corners,
 extracted core). The slower fall of the bottom plate lowers the ss_cold figure from 80.9 uV, but
 the CMFB wiring of ``bm_ota1`` described above keeps it above the 30 uV limit.
+At reltol 1e-7 the same bench reads 5.83, 7.85, 59.5 and 5.47 uV (``--at reltol=1e-7``), so no
+figure moves by more than 0.19 uV.
