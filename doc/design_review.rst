@@ -156,9 +156,13 @@ below failed, or could fail, as built.
      - Off ``lvt`` switches on the summing node (top-plate vicm and reset switches) see a positive
        Vgs in the summing-node dip (-0.33 V at ss_cold) and pass charge that is odd in the input.
      - serious
-     - Open. Plain-Vt switches there and a resistance on the DAC path are drawn up but not yet
-       merged, because the accompanying OTA1 change raised the ss_cold nonlinearity.
-     - ``settling`` prints the lowest summing node (row ``summing_node_low``).
+     - The refn DAC gates are now 1/0.3 and 1/0.7, which slows the fall of the bottom plate, and
+       the summing node stays at -0.236 V or above at the four corners. The off switches pass at
+       most 0.94 aC a packet (ss_hot), about 0.6 uV at the input, so they keep their lvt devices.
+       The ss_cold nonlinearity comes from the wiring on the CMFB nodes of the drawn OTA1 instead
+       (design notes).
+     - ``settling`` prints the lowest summing node (row ``summing_node_low``) and the charge of
+       the off switches (``off_charge_ac``) at every corner.
    * - V3
      - The row on the OTA1 input common mode measured a closed reset switch and could not fail.
      - serious
@@ -168,8 +172,9 @@ below failed, or could fail, as built.
    * - V4
      - Offset sigma 1.30 mV against 1.0: the OTA1 sinks run near the pair's gm.
      - serious
-     - Open. Degenerated loads are drawn up but not merged (see V2).
-     - ``offset`` with 30 samples at tt.
+     - Open after three attempts, each in the design notes. Degenerated loads gave 0.595 mV but
+       raised the ss_cold nonlinearity, and are not taken.
+     - ``offset`` with 30 samples at tt (row ``offset_sigma``, pending).
    * - V5
      - The nonlinearity inputs alternated in sign, so an odd error alternated too, and the
        numerical floor was unproven.
@@ -217,9 +222,9 @@ below failed, or could fail, as built.
    * - V10
      - OTA1 swings near its rails at -0.8 FS and ss_cold, where no row holds its gain.
      - serious
-     - Open. Held at x1 = +/-0.9 V, OTA1 gives 44.7 dB at ss_hot and 61.3 dB at ss_cold, because
-       the output cascodes leave saturation. Ci1 of seven Cs1 units with Cs2a at 210 fF keeps x1
-       within 0.64 V, where ss_hot gives 68.6 dB. That change is proposed, not merged (design notes).
-     - ``ota1_swing`` row ``ota1_swing_gain`` (66 dB), pending, and ``settling_swing`` row
-       ``settling_residual_swing`` (0.05 %) on a packet that ends at x1 near +/-0.9 V, at every
+     - Ci1 is seven Cs1 units and Cs2a 212 fF, so x1 settles within +/-0.49 V at 0.8 FS. Held at
+       +/-0.6 V, OTA1 gives 70.7 dB at ss_hot, its worst corner. Held at +/-0.9 V with five units
+       it gave 44.7 dB there, because the output cascodes left saturation.
+     - ``ota1_swing`` row ``ota1_swing_gain`` (66 dB) and ``settling_swing`` row
+       ``settling_residual_swing`` (0.05 %) on a packet that ends at x1 near +/-0.6 V, at every
        corner.

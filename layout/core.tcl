@@ -435,10 +435,10 @@ proc draw_ota1 {} {
     # nmos sinks, cascodes and CMFB switches
     set items {}
     foreach {instance nets} {
-        XMS1 {foldp vbn vss vss}
+        XMS1 {foldp cmgate vss vss}
         XMS3 {foldp cmgate vss vss}
         XMS4 {foldn cmgate vss vss}
-        XMS2 {foldn vbn vss vss}
+        XMS2 {foldn cmgate vss vss}
         XMC1 {outp vbnc foldp vss}
         XMC2 {outn vbnc foldn vss}
         XS1N {flyoutp phi1 vocm vss}

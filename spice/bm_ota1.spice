@@ -7,9 +7,9 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 W=150 L=2 nf=1 ad=43.5 as=43.5 p
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 W=150 L=2 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; matched to M1
 
 * folding sinks
-XMS1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 30/2: the W/L of 15/1 at four times the area, so its share of the offset halves
-XMS2 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; matched to MS1
-XMS3 foldp cmgate vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 30/2: as MS1, the CMFB half of the sink
+XMS1 foldp cmgate vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 30/2: the W/L of 15/1 at four times the area, so its share of the offset halves
+XMS2 foldn cmgate vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; matched to MS1
+XMS3 foldp cmgate vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 30/2: as MS1. All four sinks take cmgate: with half of them on vbn the output common mode sat 48 to 52 mV off at ss_hot and sf_hot
 XMS4 foldn cmgate vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; matched to MS3
 
 * output cascodes

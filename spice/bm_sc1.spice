@@ -12,7 +12,7 @@ XDINPPB botp phi1 botp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 a
 XCSP topp botp sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ 1.5 pF, Cs1 unit
 
 * dac switches p
-XMDPPN botp dacp refp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15 lvt: 0.3 kOhm at refn
+XMDPPN botp dacp refp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15 lvt: the refp gate, 9.2 kOhm worst with its PMOS at ss cold
 XMDPPP botp dacpb refp vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.35 lvt: 0.7 kOhm at refp
 XMDNPN botp dacn refn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.3 lvt: 2.0 kOhm at refn, ss cold; slows the fall that makes the summing-node dip
 XMDNPP botp dacnb refn vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.7 lvt: weak, so the fall from the input stays slow
@@ -54,7 +54,7 @@ XCSN topn botn sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ 1.5 pF, Cs1 unit
 * dac switches n
 XMDPNN botn dacp refn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMDNPN
 XMDPNP botn dacpb refn vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMDNPP
-XMDNNN botn dacn refp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15 lvt: 0.3 kOhm at refn
+XMDNNN botn dacn refp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMDPPN
 XMDNNP botn dacnb refp vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.35 lvt: 0.7 kOhm at refp
 
 * top plate n
