@@ -731,3 +731,16 @@ extracted core). The slower fall of the bottom plate lowers the ss_cold figure f
 the CMFB wiring of ``bm_ota1`` described above keeps it above the 30 uV limit.
 At reltol 1e-7 the same bench reads 5.83, 7.85, 59.5 and 5.47 uV (``--at reltol=1e-7``), so no
 figure moves by more than 0.19 uV.
+
+OTA1 sinks on the CMFB gate
+---------------------------
+
+OTA1 had two of its four folding sinks on ``vbn`` and two on the CMFB gate. The switched-capacitor
+CMFB ends every cycle with the gate at ``vbn`` plus the output common-mode error, so the error is
+whatever the CMFB half of the sinks needs to make up the difference between the PMOS currents and
+the ``vbn`` half. That difference grows at the slow and hot corners, and the output common mode in
+the start-up bench sat 47.9 mV from ``vocm`` at ss_hot (limit 50 mV) and 51.8 mV at sf_hot. With
+all four sinks on the CMFB gate the same difference needs half the gate step: 28.6 mV at ss_hot and
+30.1 mV at sf_hot (startup, extracted core, scratch copy with Ci1 at five units). The common-mode
+phase margin stays at 84.7 to 87.8 degrees (loop1 at the four corners). The offset does not move,
+since the two halves of each side share one gate.
