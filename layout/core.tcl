@@ -441,14 +441,14 @@ proc draw_ota1 {} {
         XMS2 {foldn cmgate vss vss}
         XMC1 {outp vbnc foldp vss}
         XMC2 {outn vbnc foldn vss}
-        XS1N {flyoutp phi1 vocm vss}
-        XS2N {flygatep phi1 vbn vss}
-        XS3N {flyoutn phi1 vocm vss}
-        XS4N {flygaten phi1 vbn vss}
-        XS5N {flyoutp phi2 outp vss}
-        XS6N {flygatep phi2 cmfb vss}
-        XS7N {flyoutn phi2 outn vss}
-        XS8N {flygaten phi2 cmfb vss}
+        XS1N {flyoutp phi2 vocm vss}
+        XS2N {flygatep phi2 vbn vss}
+        XS3N {flyoutn phi2 vocm vss}
+        XS4N {flygaten phi2 vbn vss}
+        XS5N {flyoutp phi1 outp vss}
+        XS6N {flygatep phi1 cmfb vss}
+        XS7N {flyoutn phi1 outn vss}
+        XS8N {flygaten phi1 cmfb vss}
     } {
         lappend items [device $ota1_sizes $instance $nets]
     }
@@ -462,14 +462,14 @@ proc draw_ota1 {} {
         XMP2 {topn vbp vdd vdd}
         XMC3 {outp vbpc topp vdd}
         XMC4 {outn vbpc topn vdd}
-        XS1P {flyoutp phi1b vocm vdd}
-        XS2P {flygatep phi1b vbn vdd}
-        XS3P {flyoutn phi1b vocm vdd}
-        XS4P {flygaten phi1b vbn vdd}
-        XS5P {flyoutp phi2b outp vdd}
-        XS6P {flygatep phi2b cmfb vdd}
-        XS7P {flyoutn phi2b outn vdd}
-        XS8P {flygaten phi2b cmfb vdd}
+        XS1P {flyoutp phi2b vocm vdd}
+        XS2P {flygatep phi2b vbn vdd}
+        XS3P {flyoutn phi2b vocm vdd}
+        XS4P {flygaten phi2b vbn vdd}
+        XS5P {flyoutp phi1b outp vdd}
+        XS6P {flygatep phi1b cmfb vdd}
+        XS7P {flyoutn phi1b outn vdd}
+        XS8P {flygaten phi1b cmfb vdd}
     } {
         lappend items [device $ota1_sizes $instance $nets]
     }

@@ -28,24 +28,27 @@ XCC2 cmfb outn sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5  ; matched to CC1
 XCF1 flygatep flyoutp sky130_fd_pr__cap_mim_m3_1 W=6 L=6  ; 75 fF, half of the sense cap
 XCF2 flygaten flyoutn sky130_fd_pr__cap_mim_m3_1 W=6 L=6  ; matched to CF1
 
-* recharge in phi1
-XS1N flyoutp phi1 vocm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS1P flyoutp phi1b vocm vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS2N flygatep phi1 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS2P flygatep phi1b vbn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS3N flyoutn phi1 vocm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS3P flyoutn phi1b vocm vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS4N flygaten phi1 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS4P flygaten phi1b vbn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+* recharge in phi2
+XS1N flyoutp phi2 vocm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS1P flyoutp phi2b vocm vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS2N flygatep phi2 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS2P flygatep phi2b vbn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS3N flyoutn phi2 vocm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS3P flyoutn phi2b vocm vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS4N flygaten phi2 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS4P flygaten phi2b vbn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
 
-* share in phi2
-XS5N flyoutp phi2 outp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS5P flyoutp phi2b outp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS6N flygatep phi2 cmfb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS6P flygatep phi2b cmfb vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS7N flyoutn phi2 outn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS7P flyoutn phi2b outn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS8N flygaten phi2 cmfb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS8P flygaten phi2b cmfb vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+* share in phi1
+* The flying capacitors share with the outputs in phase 1, while OTA1 only holds x1. Sharing in
+* phase 2 disturbed the integration of each packet, and with the wiring of the drawn cell on the
+* flying-capacitor nodes the sampled charge lost its straight line at ss_cold (design notes).
+XS5N flyoutp phi1 outp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS5P flyoutp phi1b outp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS6N flygatep phi1 cmfb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS6P flygatep phi1b cmfb vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS7N flyoutn phi1 outn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS7P flyoutn phi1b outn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS8N flygaten phi1 cmfb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS8P flygaten phi1b cmfb vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
 
 .ends bm_ota1
