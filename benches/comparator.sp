@@ -70,12 +70,12 @@ crs rsts 0 100f
 crsb rstsb 0 100f
 cdout dout 0 20f
 
-* No step is longer than 0.5 ns, reltol is 1e-4 and device bypass is off. The preamplifier holds
-* only 38 to 114 uV for the 10 and 30 uV inputs, inside the default reltol of 1e-3 on its 0.65 to
-* 1.1 V nodes, and at that tolerance the bench decided 100 and 30 uV inputs wrongly at sf_cold while
+* No step is longer than 0.5 ns, reltol is 1e-5 and device bypass is off. The preamplifier holds
+* only 38 to 114 uV for the 10 and 30 uV inputs, on nodes at 0.65 to 1.1 V. At sf_cold the default
+* reltol of 1e-3 decided 100 and 30 uV inputs wrongly and 1e-4 still three of 10 uV, while 1e-5 and
 * steps of at most 0.05 ns decided them right (design notes). The latch step source of the
-* whole-modulator benches is left out: at this tolerance its jump at the clk edge stops the run.
-.options method=gear klu reltol=1e-4
+* whole-modulator benches is left out: at these tolerances its jump at the clk edge stops the run.
+.options method=gear klu reltol=1e-5
 .tran 5n {28*period} 0 0.5n
 .save v(dout) v(diff) v(latch)
 .control

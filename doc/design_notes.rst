@@ -476,12 +476,15 @@ and 1.1 V, so the default tolerance leaves them about a millivolt of freedom, ag
 380 uV that these inputs put across them. The circuit decides right, and the bench was not fine
 enough to show it.
 
-The bench now runs at reltol 1e-4, which costs about 18 % more time points. The latch step source of
-the whole-modulator benches had to go from this bench: its value jumps where clk crosses VDD/2, and
-at reltol 1e-4 the run stopped there with a time step too small. With steps of at most 0.5 ns the
-truncation-error control follows the comparator clock edge on its own, and the bench decides all 27
-inputs right at tt, ss_hot, ss_cold and ff_cold with no late or unclocked change
-(``signoff sim signoff/modulator.toml comparator`` at the four corners).
+At reltol 1e-4 (about 18 % more time points) the bench decided all 27 right at the four corners and
+at eight crossed corners. After the clock generator's final stages were resized, it decided three of
+the 10 uV inputs wrongly at sf_cold again. The same deck at reltol 1e-5 decided all 27 right. With the
+comparator clock driver back at L=0.15, reltol 1e-4 decided the same three wrongly, so the driver
+length is not the cause. The bench now runs at reltol 1e-5, about a third slower than at
+1e-4. The latch step source of the whole-modulator benches had to go from this bench: its value
+jumps where clk crosses VDD/2, and at these tolerances the run stopped there with a time step too
+small. With steps of at most 0.5 ns the truncation-error control follows the comparator clock edge
+on its own.
 
 First integrator at seven Cs1 units
 -----------------------------------
@@ -744,3 +747,27 @@ all four sinks on the CMFB gate the same difference needs half the gate step: 28
 30.1 mV at sf_hot (startup, extracted core, scratch copy with Ci1 at five units). The common-mode
 phase margin stays at 84.7 to 87.8 degrees (loop1 at the four corners). The offset does not move,
 since the two halves of each side share one gate.
+
+Nonlinearity at ss_cold and the CMFB phases
+-------------------------------------------
+
+On the extracted core the sampled-charge nonlinearity read 80.9 uV at ss_cold against 23.5 uV on the
+schematic, and the tt, ss_hot and ff_cold corners stayed near 6 to 10 uV. The final deck of the
+linearity bench, rerun by hand at ss_cold with single cells swapped between views, placed the cause.
+With the schematic ``bm_sc1`` and the extracted ``bm_ota1`` it read 77.4 uV, with the extracted
+``bm_sc1`` and the schematic ``bm_ota1`` 29.0 uV. Removing all 205 wiring capacitors of the extracted
+``bm_ota1`` gave 28.8 uV, removing only the 142 fF on the flying-capacitor nodes of the CMFB and on
+``vocm`` gave 29.4 uV, and averaging each wiring capacitor with its mirror image left 80.8 uV, so the
+size of that wiring matters and not its balance. The off switches on the summing nodes were not the
+cause: integrated over phase 2, the five of them passed 0.25 aC together at -0.8 V on the extracted
+core, about 0.2 uV at the input.
+
+The CMFB shared its flying capacitors with the OTA1 outputs in phase 2, while OTA1 integrates the
+packet. Each share moves the output common mode and, through the wiring, the difference too, and
+at ss_cold OTA1 was still settling from it at the end of phase 2 (x1 moved 0.16 mV over the last
+fifth of the cycle at 0 V input with the extracted cell, 0.07 mV with the schematic one). The
+flying capacitors now share in phase 1, when OTA1 only holds x1 on Ci1, and recharge in phase 2.
+The nonlinearity then reads 4.6, 5.1, 6.1 and 6.4 uV at tt, ss_hot, ss_cold and ff_cold, and the common-mode
+phase margin 92.2 to 93.7 degrees (``signoff sim`` of linearity and loop1 at the four corners,
+extracted core, with Ci1 at seven units, the weaker refn DAC gates and all OTA1 sinks on the CMFB
+gate). The stage 2 input samples x1 at the end of phase 1, about 480 ns after the share.
