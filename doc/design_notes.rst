@@ -412,7 +412,7 @@ tighter gmin, abstol, vntol or itl4 changed nothing, so the cost is in the kit's
 model in a transient at -40 C. With every ``bm_clkgen`` NMOS at L=0.18 the block alone took 19,082
 iterations at ff_cold and the 64-cycle tone stretch at ff_cold 143,443 against 222,608, while tt
 stayed at 129,771 against 129,434 (that run also had the comparator's NMOS at 0.18). ``bm_clkgen``
-now draws every NMOS at L=0.18 (the comparator clock driver since the run below). The OTA switches and the comparator keep L=0.15: the
+draws its NMOS at L=0.18, except the two of the comparator clock driver (below). The OTA switches and the comparator keep L=0.15: the
 comparator at 0.18 as well changed the ff_cold stretch by less than 1 %, and the rest of the
 excess (11 %) was not traced further.
 
@@ -420,10 +420,16 @@ With every ``bm_clkgen`` NMOS at 0.18 the comparator bench read 2 wrong decision
 -100 uV after +100 uV and at -30 uV after -100 uV, with the bench setting; with 0.5 ns steps all 27
 were right, with 5 ns steps still 2 wrong, and with the two NMOS of the comparator clock driver
 (XMN48, XMN49) back at 0.15 all 27 were right. The slower comparator clock edge left those two
-decisions to the numerical error of the bench setting. The driver stayed at 0.15 until the
-comparator bench ran with steps of at most 0.5 ns, and at 0.18 that bench reads no wrong decision,
-no late and no unclocked change at tt, ss_hot, ss_cold and ff_cold (comparator bench on the
-circuit of b1401cb, schematic).
+decisions to the numerical error of the bench setting. Once the comparator bench ran with steps of at most 0.5 ns,
+the driver at 0.18 read no wrong decision, no late and no unclocked change at tt, ss_hot, ss_cold and
+ff_cold (comparator bench on the circuit of b1401cb, schematic), and it went to 0.18. It is back at
+0.15, because the reset synchroniser runs on the comparator clock: with the driver at 0.18 and the
+resized final stages, two of the four settling_swing runs at ff_cold released at cycle 15.5, on
+the falling clk edge, instead of 16.0, so the bench printed no residual, and the resonator bench
+read g = 0.000231 at ss_hot with a jump of x1 inside its windows. With the driver at 0.15 g reads 0.000325
+to 0.000437 over the four corners (resonator), and every
+settling_swing run at ff_cold released at cycle 16.0 (signoff sim of settling and settling_swing at
+ff_cold). Why the slower comparator clock edge lets the synchroniser race was not traced further.
 
 With that clock generator the DC runs at ff_cold (0 and 0.5 FS) each showed two dout changes while
 the comparator clock was low: the set-reset latch went from high to low about 4 ns after the rising
@@ -588,8 +594,8 @@ instead of 19 and phi2e's 9 instead of 23. Each pair was then trimmed with its s
 stage widths so that its crossings sit near the middle of that spread. Note that a wider final
 stage on the pass-gate line makes its crossing later, not earlier: the pass gate then charges a
 larger gate, and phi1b fell 9 ps later at ss_cold with a stage about 20 % wider. The trim therefore acts
-on the inverter line and on the splitter inverters. The comparator clock driver is at L=0.18 in
-this version too.
+on the inverter line and on the splitter inverters. The comparator clock driver was at L=0.18 in
+this version and is back at 0.15 (above).
 
 The clock rows on the extracted core (clkgen bench, signoff sim of c460acd):
 

@@ -25,9 +25,11 @@ XMP6 core2 feedback1 core2_stack vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 a
 * crossings by their NMOS to PMOS balance. The pass gates are made larger than a delay match needs,
 * which narrows that spread, and each pair's widths are then trimmed so that its crossings sit near
 * the middle of it at the four corners.
-* Every NMOS is at L=0.18 rather than 0.15: at -40 C the kit's L=0.15 NMOS needs up to seven times
-* the Newton iterations in a transient (this block alone, ff_cold), L=0.18 the same as at 27 C. The
-* drive is about 15 % lower, which the edge, gap and early-phase rows cover.
+* Every NMOS but the two of the comparator clock driver is at L=0.18 rather than 0.15: at -40 C the
+* kit's L=0.15 NMOS needs up to seven times the Newton iterations in a transient (this block alone,
+* ff_cold), L=0.18 the same as at 27 C. The drive is about 15 % lower, which the edge, gap and
+* early-phase rows cover. XMN48 and XMN49 stay at 0.15: at 0.18 the reset synchroniser, which runs
+* on the comparator clock, released half a cycle early in some ff_cold runs (design notes).
 
 * phase 1 early
 XMN7 early1b core1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/5: a sharp edge into both splitter paths
@@ -164,9 +166,9 @@ XMN46 latchgate phi2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218
 XMN47 latchgate clkn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pull-up adds 0.5 ns after phi2 opens
 XMP46 latchgate_stack phi2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long pull-up adds 0.5 ns after phi2 opens
 XMP47 latchgate clkn latchgate_stack vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long pull-up adds 0.5 ns after phi2 opens
-XMN48 latchb latchgate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ also clocks the synchroniser
+XMN48 latchb latchgate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ also clocks the synchroniser
 XMP48 latchb latchgate vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ also clocks the synchroniser
-XMN49 latch latchb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ comparator and 8 TG gates, 30 fF
+XMN49 latch latchb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ comparator and 8 TG gates, 30 fF
 XMP49 latch latchb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ comparator and 8 TG gates, 30 fF
 
 * DAC code latch
