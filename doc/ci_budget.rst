@@ -76,6 +76,11 @@ times of the last CI machine that is about 80 minutes against CI's 120.
      - 230
      - 627
 
+Since that run the comparator bench runs at reltol 1e-5 (about 1.4 times the time points of the
+default, design notes), so its four runs take about a third longer, and the first integrator and
+the clock generator changed; the other benches keep their length. The next clean-clone run gives
+the new figures.
+
 The sine starts 726 s into the spec check and is its critical path. The budget of 40 minutes for
 the whole run and 20 minutes for a single simulation is still missed: the sine alone needs about
 34 minutes of CPU (51 minutes with the other runs beside it), and the twelve DC runs about 165

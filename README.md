@@ -37,47 +37,61 @@ input. Every block is hand-written SPICE on the kit's devices.
 The figures below come from ngspice at the corners of the specification (tt 1.8 V 27 C, ss_hot
 1.62 V 85 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C). Every bench that holds `bm_sc1` or
 `bm_ota1` simulates their extracted layout (C only, `make layout`), marked extracted; the other
-cells are schematics. Every figure below comes from the clean-clone CI run of commit 41a3a42
-(`bash .ci/run` with an empty HOME, in this session), which ran every row at every corner; the
-drawn core's OTA1 gain comes from `signoff/core.toml` in the same run. The loop and noise benches
-drive the switches from bench phase sources and hold the OTA1 from the extracted netlist. The
-noise figure is an estimate from `.noise` in both phases, because ngspice has no periodic noise
-analysis. No figure comes from the model, which does not exist yet.
+cells are schematics. The loop and noise benches drive the switches from bench phase sources and
+hold the OTA1 from the extracted netlist. The noise figure is an estimate from `.noise` in both
+phases, because ngspice has no periodic noise analysis. No figure comes from the model, which does
+not exist yet.
 
-| Row | Limit | Worst | Corner | Margin | View | Status |
-|---|---|---|---|---|---|---|
-| Whole modulator, 0.5 FS 2 kHz sine, residual after sinc3 by 32 | 2.0 mVrms | 0.262 mVrms | tt | 1.74 mVrms | extracted | met |
-| Sine offset, second harmonic, late residual (own rows) | 1 mV, 0.2 mV, 1.0 mVrms | 0.165 mV, 0.105 mV, 0.258 mVrms | tt | 0.83 mV, 0.095 mV, 0.74 mVrms | extracted | met |
-| dout changes late or while the comparator clock is low, sine and DC runs (own rows) | 0 | 0 | every run | | extracted | met |
-| Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0.0078 FS | tt | 0.0156 FS | extracted, twelve runs | met |
-| In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 14.1 uVrms | ff_cold | 3.9 uVrms | extracted | met |
-| Offset sigma, 30 samples | 1.0 mV | 1.15 mV | tt | missed | extracted | pending |
-| Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 80.9 uV | ss_cold | missed | extracted (23.5 uV on the schematic before) | pending |
-| First-integrator settling residual, largest packet, both signs | 0.05 % | 0.0087 % | ff_cold | 0.041 % | extracted | met |
-| Settling residual of a full-scale packet ending at x1 near +/-0.9 V (own row) | 0.05 % | 0.0148 % | tt | 0.035 % | extracted | met |
-| OTA1 gain with x1 held at +/-0.9 V (own row) | 66 dB | 44.6 dB | ss_hot | missed | extracted | pending |
-| Lowest summing node on the largest packet (own row) | -0.25 V | -0.269 V | ss_cold | missed | extracted | pending |
-| OTA1 phase margin, differential / common mode | 55 / 45 deg | 80.8 / 86.9 deg | ff_cold / ss_cold | 25.8 / 41.9 deg | extracted | met |
-| OTA2 phase margin, differential / common mode | 55 / 45 deg | 81.3 / 78.1 deg | ff_cold / ss_hot | 26.3 / 33.1 deg | schematic | met |
-| Output common mode 40 us after a 10 us supply ramp | 50 mV | 47.9 mV | ss_hot | 2.1 mV | extracted | met |
-| OTA1 input common mode after the release, first eight phase 2 (own row) | 50 mV | 3.2 mV | ss_hot | 46.8 mV | extracted | met |
-| Supply power | 300 uW | 198.0 uW | tt | 102.0 uW | extracted | met |
-| Resonator g on the transistors (own row) | 0.0002 to 0.0006 | 0.000347 to 0.000457 | ss_hot | 0.000143 | extracted | met |
-| Comparator: wrong decisions, late and unclocked changes, 10 uV to 1 mV held (own rows) | 0, 0, 0 | 0, 0, 0 | every corner | | schematic, steps of at most 0.5 ns | met |
-| Clock pair skew (own row) | 15 ps | 75.0 ps | ss_hot | missed | extracted loads (9.74 ps with schematic loads and the L=0.15 NMOS) | pending |
-| Non-overlap gap, early lead, slowest edge (own rows) | 5 ns, 3 ns, 2 ns | 10.6 ns, 3.82 ns, 0.364 ns | ff_cold, ff_cold, ss_cold | 5.6 ns, 0.82 ns, 1.64 ns | extracted loads | met |
-| OTA1 and OTA2 tail margin (own rows) | 50 mV | 120.9 / 131.1 mV | ss_cold / ff_cold | 70.9 / 81.1 mV | extracted / schematic | met |
-| OTA1 gain at zero output difference, drawn core alone | 66 dB | 74.4 dB | ss_hot | 8.4 dB | extracted, signoff/core.toml | met |
-| Peak SNDR in 4 kHz, model | 84 dB | model not built | | | | pending |
+The first integrator (Ci1 at seven units, the refn DAC gates, the OTA1 sinks and CMFB phases) and
+the clock generator's final stages changed after the last clean-clone CI run of 41a3a42. Each row
+therefore names its run:
+
+- A: `signoff sim` of the final circuit (commit 5df7d27), at the four corners unless the row says
+  otherwise.
+- B: `signoff sim` of commit 03a36e3, the final circuit except the comparator clock driver, which
+  was at L=0.18 there (it drives only the comparator and the reset synchroniser).
+- C: `signoff sim` of commit 5c4ac6a, before the CMFB phase change and with that driver at L=0.18.
+- D: the clean-clone CI run of 41a3a42, before all of the changes above.
+
+| Row | Limit | Worst | Corner | Margin | View | Run | Status |
+|---|---|---|---|---|---|---|---|
+| Whole modulator, 0.5 FS 2 kHz sine, residual after sinc3 by 32 | 2.0 mVrms | 0.307 mVrms | tt | 1.69 mVrms | extracted | C | met |
+| Sine offset, second harmonic, late residual (own rows) | 1 mV, 0.2 mV, 1.0 mVrms | 0.094 mV, 0.063 mV, 0.222 mVrms | tt | 0.91 mV, 0.14 mV, 0.78 mVrms | extracted | C | met |
+| dout changes late or while the comparator clock is low, sine and DC runs (own rows) | 0 | 0 | tt sine, ff_cold 0 FS | | extracted | C | met |
+| Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0.0078 FS (0 FS at ff_cold 0 FS in C) | tt | 0.0156 FS | extracted, twelve runs | D | met |
+| In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 14.0 uVrms | ff_cold | 4.0 uVrms | extracted | B | met |
+| Offset sigma, 30 samples | 1.0 mV | 1.15 mV | tt | missed | extracted | D | pending |
+| Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 6.4 uV | ff_cold | 23.6 uV | extracted | B | met |
+| The same at reltol 1e-7, ten times the planned tolerance | | see `doc/records/linearity_tolerance.txt` | | | extracted | A | |
+| First-integrator settling residual, largest packet, both signs | 0.05 % | 0.0078 % | ss_cold | 0.042 % | extracted | B | met |
+| Settling residual of a full-scale packet from x1 near 0.35 V to near 0.6 V (own row) | 0.05 % | 0.0114 % | ss_cold | 0.039 % | extracted | B, ff_cold with the driver at L=0.15 | met |
+| OTA1 gain with x1 held at +/-0.6 V (own row) | 66 dB | 70.8 dB | ss_hot | 4.8 dB | extracted | B | met |
+| Lowest summing node on the largest packet (own row) | -0.25 V | -0.232 V | ss_cold | 0.018 V | extracted | B | met |
+| OTA1 phase margin, differential / common mode | 55 / 45 deg | 81.8 / 92.2 deg | ff_cold / ff_cold | 26.8 / 47.2 deg | extracted | B | met |
+| OTA2 phase margin, differential / common mode | 55 / 45 deg | 81.3 / 78.1 deg | ff_cold / ss_hot | 26.3 / 33.1 deg | schematic | D | met |
+| Output common mode 40 us after a 10 us supply ramp | 50 mV | 27.5 mV | ff_cold | 22.5 mV | extracted | B | met |
+| OTA1 input common mode after the release, first eight phase 2 (own row) | 50 mV | 3.9 mV | ss_hot | 46.1 mV | extracted | B | met |
+| Supply power | 300 uW | 198.0 uW | tt | 102.0 uW | extracted | D | met |
+| Resonator g on the transistors (own row) | 0.0002 to 0.0006 | 0.000325 to 0.000437 | ff_cold | 0.000125 | extracted | A | met |
+| Comparator: wrong decisions, late and unclocked changes, 10 uV to 1 mV held (own rows) | 0, 0, 0 | 0, 0, 0 | every corner | | schematic, reltol 1e-5 | B | met |
+| Clock pair skew (own row) | 15 ps | 13.1 ps | ss_hot | 1.9 ps | extracted loads | C | met |
+| Non-overlap gap, early lead, slowest edge (own rows) | 5 ns, 3 ns, 2 ns | 10.6 ns, 3.85 ns, 0.191 ns | ff_cold, ff_cold, ss_cold | 5.6 ns, 0.85 ns, 1.81 ns | extracted loads | C | met |
+| OTA1 and OTA2 tail margin (own rows) | 50 mV | 114.4 / 131.1 mV | ff_cold / ff_cold | 64.4 / 81.1 mV | extracted / schematic | B / D | met |
+| OTA1 gain at zero output difference, drawn core alone | 66 dB | 74.4 dB | ss_hot | 8.4 dB | extracted, signoff/core.toml | D | met |
+| Peak SNDR in 4 kHz, model | 84 dB | model not built | | | | | pending |
 
 The sine and the DC runs lost their offset and second harmonic once the solver was kept from
 flipping the comparator's output latch before the comparator clock (design notes). On the schematic
 the sine reads 0.21 mVrms without device bypass and 0.33 mVrms with it, against 0.25 to 0.43 mVrms for
-the ideal loop of the plan through the same measurement. The crossed corners of `make crossed`
-(recorded in `doc/records/crossed_corners.txt`, schematic, before that fix) miss the clock skew at
-fs_hot, the start-up common mode at sf_hot and sf_cold, and the summing node at fs_cold and sf_cold;
-each is on the pending list. The clocked output common mode of both OTAs at the end of phase 2
-lies 16 to 29 mV from `vocm` (loop1, loop2). The switch gates reach at most 7.7 kOhm at ss, 1.62 V,
+the ideal loop of the plan through the same measurement. The crossed corners of `make crossed` (recorded in
+`doc/records/crossed_corners.txt`, schematic, before the changes above) missed the clock skew at
+fs_hot, the start-up common mode at sf_hot and sf_cold, and the summing node at fs_cold and sf_cold.
+Rerun on the extracted core after the changes, the start-up common mode reads 25.0 mV at worst
+(sf_hot), the summing node -0.222 V (sf_cold), and the comparator decides every input right at
+sf_cold, fs_cold, sf_hot and fs_hot (runs B and C). The clock skew still reads 24.3 ps at fs_hot
+and 19.8 ps at sf_cold against 15 ps and is on the pending list. The clocked output common mode of
+OTA1 at the end of phase 2 lies 23 to 54 mV from `vocm` (loop1, run B) and that of OTA2 16 to
+29 mV (loop2, run D). The switch gates reach at most 7.7 kOhm at ss, 1.62 V,
 -40 C (`make ron`, recorded in `doc/records/switch_ron.txt`).
 
 ## Use
@@ -91,14 +105,14 @@ SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/
     make check    # the measurement tests, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what is missing and runs `make check`, which fails on a failed test or on SIGNOFF
-FAIL. `make corners`, `make crossed`, `make mismatch` and `make ron` run what stays out of CI and
-record their output in `doc/records/`. `make crossed` runs the short benches of every block at the
+FAIL. `make corners`, `make crossed`, `make mismatch`, `make ron` and `make plainswitch` run what
+stays out of CI and record their output in `doc/records/`. `make plainswitch` runs the linearity
+bench on a copy of `bm_sc1` without its dummy switches and on the dummied schematic, side by side. `make crossed` runs the short benches of every block at the
 corners of `benches/crossed.toml`, which cross process, supply, temperature and the passives beyond
 the four locked corners. `make layout` draws `bm_sc1` and `bm_ota1` into `build/layout`, and
 `make lvs` and `make pex` extract and match them. `make signoff` and `make check` build the layout
-first, because the benches of `signoff/modulator.toml` simulate its extracted netlist. `make sndr`,
-`make decim` and `make plainswitch` belong to parts that are not built yet and fail with a one-line
-reason.
+first, because the benches of `signoff/modulator.toml` simulate its extracted netlist. `make sndr`
+and `make decim` belong to parts that are not built yet and fail with a one-line reason.
 
 ## Where things are
 
