@@ -76,8 +76,8 @@ times of the last CI machine that is about 80 minutes against CI's 120.
      - 230
      - 627
 
-Since that run the comparator bench runs at reltol 1e-5 (about 1.4 times the time points of the
-default, design notes), so its four runs take about a third longer, and the first integrator and
+Since that run the comparator bench runs at reltol 1e-5 (about 1.6 times the time points of the
+default, design notes), so its four runs take longer, and the first integrator and
 the clock generator changed; the other benches keep their length. The next clean-clone run gives
 the new figures.
 

@@ -486,8 +486,9 @@ At reltol 1e-4 (about 18 % more time points) the bench decided all 27 right at t
 at eight crossed corners. After the clock generator's final stages were resized, it decided three of
 the 10 uV inputs wrongly at sf_cold again. The same deck at reltol 1e-5 decided all 27 right. With the
 comparator clock driver back at L=0.15, reltol 1e-4 decided the same three wrongly, so the driver
-length is not the cause. The bench now runs at reltol 1e-5, about a third slower than at
-1e-4. The latch step source of the whole-modulator benches had to go from this bench: its value
+length is not the cause. The bench now runs at reltol 1e-5, with about 100,000 time points a run
+against 72,000 at 1e-4 and 61,000 at 1e-3, and decides all 27 inputs right at tt, ss_hot, ss_cold
+and ff_cold and at sf_cold, fs_cold, sf_hot and fs_hot (comparator bench, schematic). The latch step source of the whole-modulator benches had to go from this bench: its value
 jumps where clk crosses VDD/2, and at these tolerances the run stopped there with a time step too
 small. With steps of at most 0.5 ns the truncation-error control follows the comparator clock edge
 on its own.
