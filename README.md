@@ -60,7 +60,7 @@ therefore names its run:
 | dout changes late or while the comparator clock is low, sine and DC runs (own rows) | 0 | 0 | tt sine, ff_cold 0 FS | | extracted | C | met |
 | Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0.0078 FS (0 FS at ff_cold 0 FS in C) | tt | 0.0156 FS | extracted, twelve runs | D | met |
 | In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 14.0 uVrms | ff_cold | 4.0 uVrms | extracted | B | met |
-| Offset sigma, 30 samples | 1.0 mV | 1.15 mV | tt | missed | extracted | D | pending |
+| Offset sigma, 30 samples | 1.0 mV | 1.29 mV | tt | missed | extracted | A | pending |
 | Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 6.4 uV | ff_cold | 23.6 uV | extracted | B | met |
 | The same at reltol 1e-7, ten times the planned tolerance | | see `doc/records/linearity_tolerance.txt` | | | extracted | A | |
 | First-integrator settling residual, largest packet, both signs | 0.05 % | 0.0078 % | ss_cold | 0.042 % | extracted | B | met |
