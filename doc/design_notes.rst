@@ -778,3 +778,7 @@ The nonlinearity then reads 4.6, 5.1, 6.1 and 6.4 uV at tt, ss_hot, ss_cold and 
 phase margin 92.2 to 93.7 degrees (``signoff sim`` of linearity and loop1 at the four corners,
 extracted core, with Ci1 at seven units, the weaker refn DAC gates and all OTA1 sinks on the CMFB
 gate). The stage 2 input samples x1 at the end of phase 1, about 480 ns after the share.
+
+Over 30 mismatch samples at tt the offset reads 1.29 mV sigma on the final circuit (offset, signoff
+sim of 5df7d27, extracted core) against 1.15 mV before Ci1, the refn DAC gates, the OTA1 sinks and
+the CMFB phases changed. Which of these moved it was not traced.
