@@ -61,7 +61,7 @@ therefore names its run:
 | Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0.0078 FS (0 FS at ff_cold 0 FS in C) | tt | 0.0156 FS | extracted, twelve runs | D | met |
 | In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 14.0 uVrms | ff_cold | 4.0 uVrms | extracted | B | met |
 | Offset sigma, 30 samples | 1.0 mV | 1.29 mV | tt | missed | extracted | A | pending |
-| Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 6.4 uV | ff_cold | 23.6 uV | extracted | B | met |
+| Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 6.5 uV | ff_cold | 23.5 uV | extracted | A | met |
 | The same at reltol 1e-7, ten times the planned tolerance | | see `doc/records/linearity_tolerance.txt` | | | extracted | A | |
 | First-integrator settling residual, largest packet, both signs | 0.05 % | 0.0078 % | ss_cold | 0.042 % | extracted | B | met |
 | Settling residual of a full-scale packet from x1 near 0.35 V to near 0.6 V (own row) | 0.05 % | 0.0114 % | ss_cold | 0.039 % | extracted | B, ff_cold with the driver at L=0.15 | met |
