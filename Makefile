@@ -1,6 +1,8 @@
 # balancedmodulator: simulations, sign-off and tests
 
 PYTHON ?= python3
+CORE_CELLS := bm_sc1 bm_ota1
+CORE_GDS := $(CORE_CELLS:%=build/layout/%.gds)
 SIGNOFF ?= signoff
 CONFIG := signoff/modulator.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -11,11 +13,11 @@ space := $(empty) $(empty)
 .PHONY: typ corners crossed mismatch check test signoff ron plainswitch sndr decim layout lvs pex
 
 # whole modulator at typical: the 2 kHz tone through the transistors
-typ:
+typ: $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 
 # every row at every corner, then the runs that stay out of CI, recorded with their results
-corners:
+corners: $(CORE_GDS)
 	$(SIGNOFF) run $(CONFIG) --only spec
 	mkdir -p $(RECORDS)
 	echo "# make corners: benches/settling.sp, ss_hot, ibias 10 % low" > $(RECORDS)/settling_low_bias.txt
@@ -31,7 +33,7 @@ CROSSED_JOBS ?= 3
 # signoff sim empties its output folder first, so every run gets its own and keeps its log. A run
 # that fails still goes into the record with its exit code, and the rule fails once the record is
 # written.
-crossed:
+crossed: $(CORE_GDS)
 	rm -rf build/crossed
 	mkdir -p $(RECORDS) build/crossed
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
@@ -56,7 +58,7 @@ crossed:
 	[ $$status = 0 ] || echo "make crossed: a run failed, see $$record" >&2; \
 	exit $$status
 
-mismatch:
+mismatch: $(CORE_GDS)
 	mkdir -p $(RECORDS)
 	echo "# make mismatch: benches/pair.sp, tt, 200 mismatch samples of the OTA1 input pair" > $(RECORDS)/pair_mismatch.txt
 	$(SIGNOFF) sim $(CONFIG) pair --corner tt --samples 200 | tee -a $(RECORDS)/pair_mismatch.txt
@@ -132,15 +134,19 @@ decim:
 # drawn core: bm_sc1 and bm_ota1 into build/layout, then Magic's extraction and netgen's match
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE_CELLS := bm_sc1 bm_ota1
 
 # Old GDS files go first, so a Magic run that writes nothing can't leave them standing.
 layout:
-	rm -f $(CORE_CELLS:%=build/layout/%.gds)
+	rm -f $(CORE_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	@for cell in $(CORE_CELLS); do \
 		test -s build/layout/$$cell.gds || { echo "layout: Magic wrote no build/layout/$$cell.gds" >&2; exit 1; }; \
 	done
+
+# the benches of signoff/modulator.toml simulate the extracted core, so the rules that run them
+# draw it first when it is missing or older than its script
+$(CORE_GDS) &: layout/core.tcl
+	$(MAKE) --no-print-directory layout
 
 lvs pex: layout
 	$(SIGNOFF) extract signoff/core.toml $(CORE_CELLS)
