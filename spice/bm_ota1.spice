@@ -2,7 +2,7 @@
 .subckt bm_ota1 vdd vss inp inn outp outn vocm vbp vbpc vbnc vbn phi1 phi1b phi2 phi2b cmfb cmgate
 
 * tail and input pair
-XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; 80/2: 30 uA at 0.25 V Vsd, slews 1.41 pC in 95 ns
+XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; 80/2: 38.7 uA at 0.29 V Vsd (tt, held phase 2 point of loop1, schematic), slews 1.41 pC in 73 ns
 XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 W=150 L=2 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; 150/2: 300 um2 for 0.48 mV offset, low Vsg for vicm
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 W=150 L=2 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; matched to M1
 
