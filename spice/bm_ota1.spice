@@ -17,7 +17,7 @@ XMC1 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=
 XMC2 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; matched to MC1
 XMC3 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 W=45 L=1 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58  ; 45/1: low Vdsat, keeps 66 dB at 1.17 V out
 XMC4 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 W=45 L=1 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58  ; matched to MC3
-XMP1 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 40/2: 15 uA per branch, twice the length of 20/1 for offset
+XMP1 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 40/2: 19.5 uA per branch (tt, loop1 held point), twice the length of 20/1 for offset
 XMP2 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; matched to MP1
 
 * common-mode sense caps
