@@ -8,7 +8,7 @@ RECORDS := doc/records
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: typ corners crossed mismatch check test signoff ron plainswitch sndr decim layout lvs pex
+.PHONY: typ corners crossed mismatch check test signoff ron plainswitch sndr decim bits layout lvs pex
 
 # whole modulator at typical: the 2 kHz tone through the transistors
 typ:
@@ -126,8 +126,19 @@ plainswitch:
 sndr:
 	@echo "sndr: the real-number model is not built yet" >&2; exit 1
 
+# sinc3 decimator: its testbench in Icarus and Verilator, then the stock flow on sky130hd (about 6 minutes)
 decim:
-	@echo "decim: the sinc3 decimator and its flow are not built yet" >&2; exit 1
+	$(SIGNOFF) sim $(CONFIG) decim_bench --corner tt
+	$(SIGNOFF) sim $(CONFIG) decim_flow --corner tt
+
+# The decimator testbench's recorded bitstream: the whole modulator at 0.5 FS from reset, tt, about
+# 20 minutes of one core.
+BITS_RUN := $(SIGNOFF) sim $(CONFIG) agree --corner tt --at dc=0.5 --out build/bits
+
+bits: layout
+	$(BITS_RUN)
+	$(PYTHON) -m measure.bitfile --wave build/bits/spec/agree/tt_dc_0.5/dc_0.5/dout.txt \
+		--out tests/cases/modulator_bits.txt --vdd 1.8 --run "$(BITS_RUN)"
 
 # drawn core: bm_sc1 and bm_ota1 into build/layout, then Magic's extraction and netgen's match
 PDK_ROOT ?= /opt/pdk
