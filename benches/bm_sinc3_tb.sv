@@ -8,8 +8,8 @@ module bm_sinc3_tb;
     localparam longint FULL_SCALE = 64'd1 << 21;
     localparam int MAX_SAMPLES = 4096;
 
-    // A word seen at the falling edge after its strobe holds the samples up to the third before
-    // the last one logged there: one clock for each integrator after the input register.
+    // The word made at a rising edge holds the samples up to the one that the first integrator
+    // took three edges earlier, one edge for each register between it and the combs.
     localparam int LAG = 3;
 
     logic               clk = 1'b0;
@@ -43,9 +43,11 @@ module bm_sinc3_tb;
         end
     end
 
-    // samples as the decimator takes them, +1 or -1, since the last reset
+    // samples as the first integrator takes them, +1 or -1, since the last reset
     int     history [MAX_SAMPLES];
     int     logged = 0;
+    logic   pending;
+    bit     running = 1'b0;
     int     words = 0;
     int     failures = 0;
     int     unknown = 0;
@@ -68,17 +70,35 @@ module bm_sinc3_tb;
         return sum;
     endfunction
 
+    // Each rising edge with rst low sums the bit of the falling edge before it.
+    always @(posedge clk) begin
+        if (rst === 1'b1) begin
+            running = 1'b0;
+            logged = 0;
+        end else begin
+            if (pending !== 1'b0 && pending !== 1'b1) begin
+                $display("bench error: an unknown dout is summed at %0.3f us", $realtime / 1000);
+                $fatal(1);
+            end
+            if (logged == MAX_SAMPLES) begin
+                $display("bench error: more than %0d samples in one run", MAX_SAMPLES);
+                $fatal(1);
+            end
+            history[logged] = pending ? 1 : -1;
+            logged++;
+            running = 1'b1;
+        end
+    end
+
     // Every output bit is checked for x and z from the first rising edge on. Words are checked
     // against the reference, and the strobe against its place every 128 samples.
     always @(negedge clk) begin
         if (started) unknown += unknown_bits();
-        if (rst) begin
-            logged = 0;
-        end else begin
+        if (running) begin
             bit     expected;
             longint want;
             longint got;
-            expected = logged > 0 && logged % RATIO == 0;
+            expected = logged % RATIO == 0;
             if (valid !== expected) begin
                 failures++;
                 $display("strobe error at %0.3f us: valid = %b after %0d samples", $realtime / 1000, valid, logged);
@@ -94,18 +114,8 @@ module bm_sinc3_tb;
                 if (got == FULL_SCALE) top_words++;
                 if (got == -FULL_SCALE) bottom_words++;
             end
-            if (logged == MAX_SAMPLES) begin
-                $display("bench error: more than %0d samples in one run", MAX_SAMPLES);
-                $fatal(1);
-            end
-            if (dout === 1'b1) history[logged] = 1;
-            else if (dout === 1'b0) history[logged] = -1;
-            else begin
-                $display("bench error: dout unknown at %0.3f us", $realtime / 1000);
-                $fatal(1);
-            end
-            logged++;
         end
+        pending = dout;
     end
 
     initial begin
@@ -197,8 +207,12 @@ module bm_sinc3_tb;
         reset(3);
         $display("random: %0d words", words - words_before);
 
-        // full scale both ways, then the step between them without a reset
+        // full scale both ways, then the step between them without a reset, from a reset that
+        // falls after the falling clk edge
         words_before = words;
+        @(posedge clk);
+        #50 dout = 1'b1;
+        #650 rst = 1'b0;
         for (int i = 0; i < 6 * RATIO; i++) play(1'b1);
         for (int i = 0; i < 6 * RATIO; i++) play(1'b0);
         reset(2);

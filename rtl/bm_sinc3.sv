@@ -1,7 +1,8 @@
-// Sinc3 decimator by 128 for the modulator's bitstream, giving a 24-bit two's-complement word at 8 kS/s.
-// dout is registered on the falling clk edge and taken as +1 or -1, and everything else runs on the rising edge.
-// Three integrators run at the clock rate and three combs at the output rate, so a constant input gives exactly +/-2^21.
-// Each new word comes with a one-clock valid pulse, and rst (synchronous, active high) clears every stage.
+// Sinc3 decimator by 128 for the modulator's bitstream, giving a 24-bit two's-complement word at
+// 8 kS/s. dout is registered on the falling clk edge and taken as +1 or -1, and everything else
+// runs on the rising edge. Three integrators run at the clock rate and three combs at the output
+// rate, so a constant input gives exactly +/-2^21. Each new word comes with a one-clock valid
+// pulse, and rst (synchronous, active high) clears every register but the input one.
 module bm_sinc3 (
     input  logic               clk,
     input  logic               rst,
@@ -18,11 +19,9 @@ module bm_sinc3 (
     logic signed [WIDTH-1:0] comb1, comb2, comb3;
     logic [6:0]              phase;
 
-    // input register
-    always_ff @(negedge clk) begin
-        if (rst) sample <= 1'b0;
-        else     sample <= dout;
-    end
+    // The input register has no reset, so the first sum after a reset takes a real bit of dout
+    // wherever in the cycle rst falls.
+    always_ff @(negedge clk) sample <= dout;
 
     assign step = sample ? WIDTH'(1) : -WIDTH'(1);
 
