@@ -100,6 +100,8 @@ The project needs ngspice 45 with the sky130A models under `PDK_ROOT`, Python 3 
 GNU make and the sign-off command `signoff`, which runs every bench at every corner and holds each
 figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The decimator needs Icarus Verilog 13 and Verilator 5 for its testbench and the OpenROAD flow
+scripts under `FLOW_HOME` with the sky130hd libraries for its flow.
 
     make typ      # the whole transistor modulator at typical: a 2 kHz sine, sinc3 by 32, residual
     make check    # the measurement tests, then signoff run on each configuration in signoff/
@@ -111,19 +113,22 @@ bench on a copy of `bm_sc1` without its dummy switches and on the dummied schema
 corners of `benches/crossed.toml`, which cross process, supply, temperature and the passives beyond
 the four locked corners. `make layout` draws `bm_sc1` and `bm_ota1` into `build/layout`, and
 `make lvs` and `make pex` extract and match them. `make signoff` and `make check` build the layout
-first, because the benches of `signoff/modulator.toml` simulate its extracted netlist. `make sndr`
-and `make decim` belong to parts that are not built yet and fail with a one-line reason.
+first, because the benches of `signoff/modulator.toml` simulate its extracted netlist. `make decim`
+runs the sinc3 decimator's testbench and its flow, and `make bits` records the testbench's
+transistor bitstream again. `make sndr` belongs to the model, which is not built yet, and fails
+with a one-line reason.
 
 ## Where things are
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file: `bm_sc1`, `bm_ota1`, `bm_sc2`, `bm_ota2`, `bm_comp`, `bm_clkgen`, `bm_bias`, and the parents `bm_integ1`, `bm_integ2`, `bm_modulator` |
-| `benches/` | plain ngspice decks, the command benches (`agree.tcl`, `linearity.tcl`), the shared testbench sources and the crossed corners |
-| `measure/` | sampling of `dout`, sinc3, the sine and harmonic fits, the bitstream mean, comparator decisions, the copy of the clock edges and the straight-line fit |
+| `benches/` | plain ngspice decks, the command benches (`agree.tcl`, `linearity.tcl`, `decim_bench.tcl`), the decimator's testbench, the shared testbench sources and the crossed corners |
+| `rtl/`, `flow/` | the sinc3 decimator and its OpenROAD flow on sky130hd |
+| `measure/` | sampling of `dout`, sinc3, the sine and harmonic fits, the bitstream mean, comparator decisions, the copy of the clock edges, the straight-line fit, the decimator's bit file and the flow's reports |
 | `signoff/` | the locked corners and rows, the project's configuration and its pending list |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and the CI time budget |
+| `doc/` | design review, design notes, the decimator and the CI time budget |
 
-Not built yet, and listed in `signoff/pending`: the real-number model,
-the sinc3 decimator and its flow, the datasheet, and the faults that come with those parts.
+Not built yet, and listed in `signoff/pending`: the real-number model, the datasheet, and the fault
+that comes with the model.
