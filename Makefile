@@ -160,7 +160,7 @@ decim:
 # 20 minutes of one core.
 BITS_RUN := $(SIGNOFF) sim $(CONFIG) agree --corner tt --at dc=0.5 --out build/bits
 
-bits: layout
+bits: $(CORE_GDS)
 	$(BITS_RUN)
 	$(PYTHON) -m measure.bitfile --wave build/bits/spec/agree/tt_dc_0.5/dc_0.5/dout.txt \
 		--out tests/cases/modulator_bits.txt --vdd 1.8 --run "$(BITS_RUN)"

@@ -8,7 +8,7 @@ set period 976.5625e-9
 set reset_cycles 8
 set cycles 256
 
-# The latch step control and device bypass of the sine bench (tone.sp, design notes). The circuit
+# The solver setting of benches/solver.spice. The circuit
 # starts from its operating point, so eight cycles of reset clear the loop.
 proc deck {u} {
     global root period reset_cycles cycles
@@ -23,7 +23,7 @@ proc deck {u} {
         ".include $root/spice/bm_integ2.spice" \
         ".include $root/spice/bm_modulator.spice" \
         ".include $root/benches/sources.spice" \
-        ".include $root/benches/latch_step.spice" \
+        ".include $root/benches/solver.spice" \
         "vdd vdd 0 $::env(SIGNOFF_VDD)" \
         "vsp sourcep 0 [expr {0.9 + $half}]" \
         "vsn sourcen 0 [expr {0.9 - $half}]" \
@@ -34,13 +34,13 @@ proc deck {u} {
         "vrst rst 0 pwl(0 $::env(SIGNOFF_VDD) $release $::env(SIGNOFF_VDD) [expr {$release + 1e-9}] 0)" \
         "xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator" \
         "cdout dout 0 20f" \
-        ".options method=gear bypass=1 klu" \
         "xstep clk xdut.latch latch_step" \
         ".tran 5n $stop 0 20n" \
-        ".save v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n) v(xdut.latch)" \
+        ".save v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n) v(xdut.latch) v(xdut.x2p) v(xdut.x2n)" \
         ".control" \
         "run" \
-        "wrdata dout.txt v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n) v(xdut.latch)" \
+        "wrdata dout.txt v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n) v(xdut.latch) v(xdut.x2p) v(xdut.x2n)" \
+        "rusage time traniter" \
         ".endc" \
         ".end"] "\n"]
 }

@@ -218,5 +218,6 @@ else
   echo "early_ns = $&early_ns"
   echo "edge_ns = $&edge_ns"
 end
+rusage time
 .endc
 .end

@@ -81,5 +81,6 @@ cdout dout 0 20f
 .control
 run
 wrdata dout.txt v(dout) v(diff) v(latch)
+rusage time
 .endc
 .end

@@ -50,23 +50,27 @@ set common [list \
 set held {xs.xint1.cmfb xint1.cmfb xs.xint2.cmfb xint2.cmfb x1p x1p x1n x1n xs.loadp loadp xs.loadn loadn}
 set fixture [list \
     ".include $root/benches/stage1.spice" \
+    ".include $root/benches/solver.spice" \
     "vsp sourcep 0 0.9" \
     "vsn sourcen 0 0.9" \
     "xinput sourcep sourcen inp inn bench_input" \
     "xclock clk bench_clock high=$vdd" \
     "vcode dout 0 $vdd" \
-    "xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1"]
+    "xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1" \
+    "xstep clk xs.latch latch_step"]
 set report {}
 set index 0
 foreach {node name} $held {
     incr index
     lappend report "meas tran held$index find v($node) at=[expr {26 * $period - 20e-9}]" "echo \"held $name \$&held$index\""
 }
+lappend report "meas tran vocm_end find v(xs.vocm) at=[expr {26 * $period - 20e-9}]" "echo \"held vocm \$&vocm_end\"" \
+    "meas tran rsts_low min v(xs.rsts) from=[expr {$period}] to=[expr {26 * $period}]" "echo \"held rsts_low \$&rsts_low\""
 simulate $folder settled [join [concat [list "balancedmodulator linearity: settled state of the stage 1 fixture"] \
     $common $fixture [list \
     "vrst rst 0 $vdd" \
     ".tran 5n [expr {26 * $period}] 0 20n" \
-    ".save [join [lmap {node name} $held {string cat v( $node )}]]" \
+    ".save [join [lmap {node name} $held {string cat v( $node )}]] v(xs.vocm) v(xs.rsts)" \
     ".control" \
     "run"] \
     $report [list \
@@ -77,15 +81,37 @@ set handle [open [file join $folder settled.log]]
 set log [read $handle]
 close $handle
 set initial {}
-foreach {node name} $held {
+foreach {node name} [concat $held {vocm vocm rsts rsts_low}] {
     if {![regexp -line "^held $name (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
         puts stderr "linearity: the settling run gave no value of $name"
         exit 1
     }
-    lappend initial "v($name)=$value"
+    set settled($name) $value
+    if {$node ni {vocm rsts}} { lappend initial "v($name)=$value" }
 }
 
-# clock generator edges: the same fixture with rst low from 2.5 to 4.5 cycles, fine steps
+# The settled run must hold the start that the integrations assume: rsts high throughout, x1 shorted
+# and its common mode at the clocked value. The clocked OTA1 output common mode lies 23 to 54 mV from
+# vocm over the corners (loop1), so 100 mV passes the circuit's own error and refuses a start from a
+# rail, as a failed operating point or a stuck common-mode loop gives.
+if {$settled(rsts_low) < $vdd / 2} {
+    puts stderr "linearity: rsts fell in the settling run, whose rst is held high"
+    exit 1
+}
+set split [expr {abs($settled(x1p) - $settled(x1n))}]
+if {$split > 1e-3} {
+    puts stderr "linearity: x1p and x1n settled [format %.4g [expr {$split * 1e3}]] mV apart with rst held high"
+    exit 1
+}
+set centre [expr {($settled(x1p) + $settled(x1n)) / 2 - $settled(vocm)}]
+if {abs($centre) > 0.1} {
+    puts stderr "linearity: the settled x1 common mode lies [format %.4g [expr {$centre * 1e3}]] mV from vocm"
+    exit 1
+}
+puts "settled_x1_cm_mv = [format %.6g [expr {$centre * 1e3}]]"
+
+# clock generator edges: the same fixture with rst low from 2.5 to 4.5 cycles, so rsts falls at the
+# start of cycle 3 and rises at the start of cycle 5; fine steps
 set saved [list v(clk)]
 foreach line $lines { lappend saved v(xs.$line) }
 simulate $folder edges [join [concat [list "balancedmodulator linearity: phase edges of bm_clkgen"] \
@@ -114,7 +140,7 @@ foreach u $levels {
     set previous $u
 }
 figures phases [list --wave [file join $folder edges.txt] --lines [join $lines ,] --integrate [join $integrate ,] \
-    --sources [file join $folder phases.spice] --vdd $vdd]
+    --sources [file join $folder phases.spice] --release 3 --assertion 5 --vdd $vdd]
 
 set stop [expr {([lindex $integrate end] + 1) * $period}]
 simulate $folder linearity [join [concat [list "balancedmodulator linearity: first integrator steps at nine DC inputs"] $common [list \
@@ -138,6 +164,20 @@ simulate $folder linearity [join [concat [list "balancedmodulator linearity: fir
     "wrdata [file join $folder x1.txt] v(x1p) v(x1n)" \
     ".endc" \
     ".end"]] "\n"] linearity
+
+# the integrations start from the settled state, x1 shorted
+set handle [open [file join $folder x1.txt]]
+gets $handle first
+close $handle
+if {[llength $first] != 4 || ![string is double -strict [lindex $first 1]] || ![string is double -strict [lindex $first 3]]} {
+    puts stderr "linearity: x1.txt does not start with a row of x1p and x1n"
+    exit 1
+}
+set split [expr {abs([lindex $first 1] - [lindex $first 3])}]
+if {$split > 1e-3} {
+    puts stderr "linearity: the integrations start with x1p and x1n [format %.4g [expr {$split * 1e3}]] mV apart"
+    exit 1
+}
 
 puts "reltol = $reltol"
 figures linearity [list --wave [file join $folder x1.txt] --levels=[join $levels ,] --integrate [join $integrate ,]]

@@ -115,5 +115,6 @@ meas ac cm_crossover when tcm_db=0
 meas ac cm_phase find tcm_ph when tcm_db=0
 let cmpm = 180 + cm_phase
 echo "cm_pm_deg = $&cmpm"
+rusage time
 .endc
 .end

@@ -92,5 +92,6 @@ echo "temperature_c = $&celsius"
 echo "phase1_uv = $&phase1_uv"
 echo "phase2_uv = $&phase2_uv"
 echo "inband_uv = $&inband"
+rusage time
 .endc
 .end

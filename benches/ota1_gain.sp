@@ -61,5 +61,6 @@ echo "input_cm_v = $&input_cm"
 ac lin 1 1 1
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 echo "gain_db = $&gain"
+rusage time
 .endc
 .end

@@ -69,5 +69,6 @@ if $reached = 1
 else
   echo "a hold missed its target: no gain figure"
 end
+rusage time
 .endc
 .end

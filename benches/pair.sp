@@ -10,5 +10,6 @@ xm2 g2 g2 source source sky130_fd_pr__pfet_01v8 W=150 L=2 nf=1 ad=43.5 as=43.5 p
 op
 let offset = (v(g1) - v(g2)) * 1000
 echo "pair_offset_mv = $&offset"
+rusage time
 .endc
 .end

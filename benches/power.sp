@@ -3,7 +3,7 @@ balancedmodulator power: supply power over 32 cycles after 16, mid-scale input
 .include spice/bm_integ2.spice
 .include spice/bm_modulator.spice
 .include benches/sources.spice
-.include benches/latch_step.spice
+.include benches/solver.spice
 .param period=976.5625n
 
 * supplies and sources (the bias current is drawn from vdd too)
@@ -19,8 +19,7 @@ vrst rst 0 pwl(0 {vdd} {14.5*period} {vdd} {14.5*period+1n} 0)
 xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator
 cdout dout 0 20f
 
-* The latch step control and device bypass of the sine bench (tone.sp, design notes).
-.options method=gear bypass=1 klu
+* solver setting
 xstep clk xdut.latch latch_step
 .tran 5n {48*period} 0 20n
 .save i(vdd)

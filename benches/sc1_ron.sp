@@ -35,5 +35,6 @@ rlevel source pin 50
 op
 let ron = 1e-3 / (-i(vin)) / 1000
 echo "in_dac_kohm = $&ron"
+rusage time
 .endc
 .end

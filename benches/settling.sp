@@ -3,6 +3,7 @@ balancedmodulator settling: first integrator on the largest packet, normal and t
 .include spice/bm_integ2.spice
 .include benches/stage1.spice
 .include benches/sources.spice
+.include benches/solver.spice
 .param period=976.5625n release=16 stretch=1 sign=1
 
 * +/-0.8 V input against the opposite DAC code: 0.26 V of x1 in one phase 2
@@ -20,12 +21,13 @@ cref ibias 0 2p
 vclk pulsed 0 dc 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 bclk clksource 0 v = v(pulsed) * ((time < {(release+0.5)*period+5n}) || ({stretch} < 2) ? 1 : 0)
 rclk clksource clk 50
-vrst rst 0 pwl(0 {vdd} {(release-1.25)*period} {vdd} {(release-1.25)*period+1n} 0)
+vrst rst 0 pwl(0 {vdd} {(release-0.25)*period} {vdd} {(release-0.25)*period+1n} 0)
 vcode dout 0 {vdd*(1-sign)/2}
 vx2p x2p 0 0.9
 vx2n x2n 0 0.9
 
 xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1
+xstep clk xs.latch latch_step
 
 * The drawn OTA1 comes back from extraction with its devices renumbered, so the tail's saturation
 * voltage is read from a copy of XMT at the same gate, source and drain voltages.
@@ -188,5 +190,6 @@ let release_cycle = tran1.release / period
 echo "release_cycle = $&release_cycle"
 let release_cycle = tran2.release / period
 echo "release_cycle = $&release_cycle"
+rusage time traniter
 .endc
 .end

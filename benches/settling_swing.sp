@@ -3,6 +3,7 @@ balancedmodulator settling_swing: first integrator on the largest packet from x1
 .include spice/bm_integ2.spice
 .include benches/stage1.spice
 .include benches/sources.spice
+.include benches/solver.spice
 .param period=976.5625n release=16 stretch=1 sign=1
 
 * Two packets of 0.17 V (+/-0.2 V input against the opposite DAC code) take x1 to about 0.34 V, and
@@ -17,14 +18,14 @@ xibias vdd ibias bench_ibias
 vclk pulsed 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 bclk clksource 0 v = v(pulsed) * ((time < {(release+2.5)*period+5n}) || ({stretch} < 2) ? 1 : 0)
 rclk clksource clk 50
-* rst falls in the middle of a phase 2: at the falling clk edge the synchroniser released one cycle
-* early in some runs (ff_cold, one sign)
-vrst rst 0 pwl(0 {vdd} {(release-1.25)*period} {vdd} {(release-1.25)*period+1n} 0)
+* rst falls in the middle of the phase 2 before the release, away from both comparator clock edges
+vrst rst 0 pwl(0 {vdd} {(release-0.25)*period} {vdd} {(release-0.25)*period+1n} 0)
 vcode dout 0 {vdd*(1-sign)/2}
 vx2p x2p 0 0.9
 vx2n x2n 0 0.9
 
 xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1
+xstep clk xs.latch latch_step
 .save v(x1p) v(x1n) v(vdd) v(xs.rsts)
 
 * x1 from the end of the third packet's phase 1 to the end of its phase 2, for each sign and phase
@@ -76,5 +77,6 @@ echo "x1_start_v = $&tran1.x1start"
 echo "x1_start_v = $&tran3.x1start"
 echo "x1_end_v = $&tran1.x1stop"
 echo "x1_end_v = $&tran3.x1stop"
+rusage time traniter
 .endc
 .end

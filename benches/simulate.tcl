@@ -20,7 +20,8 @@ proc simulate {folder name text {caller bench}} {
     set handle [open [file join $folder $name.log]]
     set log [read $handle]
     close $handle
-    if {[regexp -line {^(Error|ERROR)\y.*|simulation\(s\) aborted|Timestep too small} $log problem]} {
+    # A failed operating point goes on as a transient one and can leave the latches anywhere.
+    if {[regexp -line {^(Error|ERROR)\y.*|simulation\(s\) aborted|Timestep too small|Transient op started} $log problem]} {
         puts stderr "$caller: ngspice in $name: $problem"
         exit 1
     }

@@ -3,7 +3,7 @@ balancedmodulator startup: 10 us supply ramp with rst held for 32 cycles after i
 .include spice/bm_integ2.spice
 .include spice/bm_modulator.spice
 .include benches/sources.spice
-.include benches/latch_step.spice
+.include benches/solver.spice
 .param period=976.5625n ramp=10u
 
 * supply ramp; rst follows the supply and is released 32 cycles after the ramp
@@ -20,8 +20,7 @@ vrst rst 0 pwl(0 0 {ramp} {vdd} {ramp+32*period} {vdd} {ramp+32*period+1n} 0)
 xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator
 cdout dout 0 20f
 
-* The latch step control and device bypass of the sine bench (tone.sp, design notes).
-.options method=gear bypass=1 klu
+* solver setting
 xstep clk xdut.latch latch_step
 .tran 5n 54.2u 0 20n uic
 .save v(xdut.rsts) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vicm) v(xdut.xint1.sump) v(xdut.xint1.sumn)
@@ -64,5 +63,6 @@ let cm1_error = abs((x1p_end + x1n_end) / 2 - supply / 2) * 1000
 let cm2_error = abs((x2p_end + x2n_end) / 2 - supply / 2) * 1000
 echo "cm_error_mv = $&cm1_error"
 echo "cm_error_mv = $&cm2_error"
+rusage time
 .endc
 .end

@@ -77,6 +77,32 @@ def decisions(time, dout, period, first, count, high, settle=SETTLE):
     return result
 
 
+def decision_inputs(time, difference, latch, high, first, period, count):
+    """The differential input where the comparator clock first rises through high/2 in each cycle.
+
+    The cycles start at the rising clk edge `first` and follow every `period`, `count` of them.
+    """
+    level = high / 2
+    above = np.asarray(latch) >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    rises = time[index] + (level - latch[index]) / (latch[index + 1] - latch[index]) * (time[index + 1] - time[index])
+    cycle = np.floor((rises - first) / period).astype(int)
+    inputs = np.empty(count)
+    for k in range(count):
+        mine = rises[cycle == k]
+        if mine.size == 0:
+            raise MeasureError(f"the comparator clock does not rise in the cycle from {first + k * period:.6g} s")
+        inputs[k] = np.interp(mine[0], time, difference)
+    return inputs
+
+
+def misdecided(held, inputs, resolve):
+    """Cycles whose held decision is not the sign of an input of at least `resolve` in magnitude."""
+    held, inputs = np.asarray(held), np.asarray(inputs)
+    judged = np.abs(inputs) >= resolve
+    return int(np.count_nonzero(judged & (held != np.sign(inputs))))
+
+
 def expected_signs(time, difference, period, first, count):
     """Sign of the differential input at each rising clk edge; a zero input has no right answer."""
     values = np.interp(first + period * np.arange(count), time, difference)

@@ -7,7 +7,11 @@ import sys
 import numpy as np
 
 from measure.bitstream import MeasureError, bit_mean, read_waveform, release_time, sample_bits
-from measure.comparator import late_changes, unclocked_changes
+from measure.comparator import decision_inputs, decisions, late_changes, misdecided, unclocked_changes
+
+# The whole-circuit solver setting is held to decide every x2 of this size or more the right way. The
+# comparator bench judges smaller inputs down to 10 uV with its own short steps.
+RESOLVE = 0.5e-3
 
 
 def phase_ends(time, value, release, period, count):
@@ -21,7 +25,7 @@ def phase_ends(time, value, release, period, count):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wave", default="dout.txt",
-                        help="wrdata file: dout, rsts, sump, sumn, sum2p, sum2n, then the comparator clock")
+                        help="wrdata file: dout, rsts, sump, sumn, sum2p, sum2n, the comparator clock, x2p and x2n")
     parser.add_argument("--input", type=float, required=True, help="DC input, FS")
     parser.add_argument("--cycles", type=int, default=256)
     parser.add_argument("--clock", type=float, default=1.024e6)
@@ -30,10 +34,10 @@ def main(arguments=None):
 
     high = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     time, columns = read_waveform(options.wave)
-    if len(columns) != 7:
-        raise MeasureError(f"{options.wave} must hold dout, rsts, four summing nodes and the comparator clock, "
+    if len(columns) != 9:
+        raise MeasureError(f"{options.wave} must hold dout, rsts, four summing nodes, the comparator clock and x2, "
                            f"not {len(columns)} vectors")
-    dout, rsts, sump, sumn, sum2p, sum2n, latch = columns
+    dout, rsts, sump, sumn, sum2p, sum2n, latch, x2p, x2n = columns
 
     period = 1.0 / options.clock
     release = release_time(time, rsts, high, period)
@@ -44,6 +48,10 @@ def main(arguments=None):
     print(f"late_changes = {late_changes(time, dout, period, release, options.cycles, high)}")
     end = release + options.cycles * period
     print(f"unclocked_changes = {unclocked_changes(time, dout, latch, high, release, end)}")
+    held = decisions(time, dout, period, release, options.cycles, high)
+    inputs = decision_inputs(time, x2p - x2n, latch, high, release, period, options.cycles)
+    print(f"wrong_decisions = {misdecided(held, inputs, RESOLVE)}")
+    print(f"unjudged_decisions = {int(np.count_nonzero(np.abs(inputs) < RESOLVE))}")
 
     # input common mode of each OTA: one cycle inside the reset, then every phase 2 after it
     for name, (plus, minus) in (("ota1", (sump, sumn)), ("ota2", (sum2p, sum2n))):

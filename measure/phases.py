@@ -93,6 +93,10 @@ def main(arguments=None):
     parser.add_argument("--integrate", required=True,
                         help="comma-separated cycles of the bench in which rsts is low, counted from time zero")
     parser.add_argument("--sources", required=True, help="file to write the bench sources to")
+    parser.add_argument("--release", type=int, required=True,
+                        help="cycle at whose rising clk edge rsts must fall, the only fall of the run")
+    parser.add_argument("--assertion", type=int, required=True,
+                        help="cycle at whose rising clk edge rsts must rise again, the only rise after the release")
     parser.add_argument("--clock", type=float, default=1.024e6)
     parser.add_argument("--vdd", type=float, default=None, help="logic high; default $SIGNOFF_VDD")
     options = parser.parse_args(arguments)
@@ -108,15 +112,15 @@ def main(arguments=None):
     if missing:
         raise MeasureError(f"the lines {', '.join(missing)} are missing")
 
-    # the run releases rsts once and asserts it again; the cycle of the release is the one copied
+    # The run releases rsts once and asserts it again, each in the cycle that the stimulus asks for;
+    # the cycle of the release is the one copied. Any other edge is a wrong start or a flipped
+    # synchroniser, so no sources are written.
     resets = transitions(time, waves["rsts"], high, 0.0, time[-1])
-    falls = [edge[1] for edge in resets if edge[0] < 0]
-    if not falls:
-        raise MeasureError("rsts never falls in the run")
-    rises = [edge[1] for edge in resets if edge[0] > 0 and edge[1] > falls[0]]
-    if not rises:
-        raise MeasureError("rsts does not rise again after its release")
-    release, assertion = int(falls[0] // period), int(rises[0] // period)
+    moments = [(edge[0], int(edge[1] // period)) for edge in resets]
+    if moments != [(-1, options.release), (1, options.assertion)]:
+        raise MeasureError(f"rsts must fall in cycle {options.release} and rise in cycle {options.assertion} "
+                           f"and switch nowhere else, not {moments}")
+    release, assertion = options.release, options.assertion
 
     lines = []
     for name in PERIODIC:

@@ -7,13 +7,14 @@ import sys
 
 from measure.bitstream import (MeasureError, fit_harmonics, fit_sine, read_waveform, release_time, sample_bits,
                                sinc3, sinc3_gain)
-from measure.comparator import late_changes, unclocked_changes
+from measure.comparator import decision_inputs, decisions, late_changes, misdecided, unclocked_changes
+from measure.dc import RESOLVE
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wave", default="dout.txt",
-                        help="wrdata file of v(dout), the synchronised reset and the comparator clock, in the run folder")
+                        help="wrdata file of v(dout), the synchronised reset, the comparator clock, x2p and x2n, in the run folder")
     parser.add_argument("--clock", type=float, default=1.024e6, help="clock rate, Hz")
     parser.add_argument("--sine-start", type=float, required=True, help="time at which the sine starts at phase 0, s")
     parser.add_argument("--cycles", type=int, required=True)
@@ -27,9 +28,9 @@ def main(arguments=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     high = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     time, columns = read_waveform(os.path.join(folder, options.wave))
-    if len(columns) != 3:
-        raise MeasureError(f"{options.wave} must hold v(dout), the synchronised reset and the comparator clock")
-    dout, rsts, latch = columns
+    if len(columns) != 5:
+        raise MeasureError(f"{options.wave} must hold v(dout), the synchronised reset, the comparator clock and x2")
+    dout, rsts, latch, x2p, x2n = columns
 
     # dout settles within 60 ns of the rising clk edge; sample it at the falling edge
     period = 1.0 / options.clock
@@ -47,6 +48,9 @@ def main(arguments=None):
     print(f"gain_error_pct = {100 * (in_phase / droop / options.amplitude - 1):.6g}")
     print(f"late_changes = {late_changes(time, dout, period, start, options.cycles, high)}")
     print(f"unclocked_changes = {unclocked_changes(time, dout, latch, high, start, start + options.cycles * period)}")
+    held = decisions(time, dout, period, start, options.cycles, high)
+    inputs = decision_inputs(time, x2p - x2n, latch, high, start, period, options.cycles)
+    print(f"wrong_decisions = {misdecided(held, inputs, RESOLVE)}")
 
     # the same fit without the first outputs, whose windows hold the start of the loop after the release
     _, _, _, late = fit_sine(outputs[options.skip:], centres[options.skip:], options.frequency, options.clock, phase)

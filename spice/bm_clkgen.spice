@@ -193,8 +193,9 @@ XMN52 code codeb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as
 XMP52 code codeb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size
 
 * reset synchroniser
-* Both flops run on the comparator clock, so rsts is asserted and released at the
-* start of phi1 once phi2 and the DAC switches are open.
+* One flop on the comparator clock, so rsts is asserted and released at the start of phi1 once
+* phi2 and the DAC switches are open. At 1 MHz its slave has half a period to settle a metastable
+* master, far more than a second flop would add.
 XMN53 master1 latchb rst vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP53 master1 latch rst vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMN54 master1b master1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
@@ -211,41 +212,8 @@ XMN59 slave1f reset1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.121
 XMP59 slave1f reset1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
 XMN60 slave1 latchb slave1f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMP60 slave1 latch slave1f vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-* Hold delay, because the slave of the first flop opens on latchb before the
-* master of the second one has closed on latch.
-XMN61 hold1 reset1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/2: 1 ns hold margin at ff
-XMP61 hold1 reset1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/2: 1 ns hold margin at ff
-XMN62 hold2 hold1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XMP62 hold2 hold1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XMN63 master2 latchb hold2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMP63 master2 latch hold2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMN64 master2b master2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMP64 master2b master2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size
-XMN65 master2f master2b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XMP65 master2f master2b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XMN66 master2 latch master2f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMP66 master2 latchb master2f vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMN67 slave2 latch master2b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMP67 slave2 latchb master2b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMN68 reset2 slave2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMP68 reset2 slave2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size
-XMN69 slave2f reset2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XMP69 slave2f reset2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XMN70 slave2 latchb slave2f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMP70 slave2 latch slave2f vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-
-* reset glitch filter
-* The synchroniser output can spike for about 1 ns at a comparator clock edge (seen in the whole
-* modulator at reltol 1e-3 and 3e-4, not at 1e-4). A spike on rsts would short both integrators, so
-* rsts rises only when reset2 has stayed high through the slow pair below; it still falls at once.
-XMN74 filter1 reset2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/2: a few ns of delay
-XMP74 filter1 reset2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/2: a few ns of delay
-XMN75 filter2 filter1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XMP75 filter2 filter1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XMN71 rstsx reset2 rstsx_stack vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of reset2 and its delayed copy
-XMN76 rstsx_stack filter2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of reset2 and its delayed copy
-XMP71 rstsx reset2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size
-XMP76 rstsx filter2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size
+XMN71 rstsx reset1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMP71 rstsx reset1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size
 
 * reset outputs
 XMN72 rsts_split rstsx vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sharp edge into both splitter paths

@@ -4,13 +4,19 @@ import numpy as np
 
 
 def modulate(inputs, g=0.00045):
+    return modulate_states(inputs, g)[0]
+
+
+def modulate_states(inputs, g=0.00045):
+    """Bits and the x2 that each bit was decided on."""
     x1 = x2 = 0.0
     bits = np.empty(len(inputs))
+    decided = np.empty(len(inputs))
     for n, u in enumerate(inputs):
         v = 1.0 if x2 >= 0 else -1.0
-        bits[n] = v
+        bits[n], decided[n] = v, x2
         x1, x2 = x1 + 0.5 * (u - v) - g * x2, x2 + 0.5 * (x1 - v)
-    return bits
+    return bits, decided
 
 
 def clock_wave(cycles, period, high, rise=10e-9, edge=0.1e-9):

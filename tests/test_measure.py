@@ -13,13 +13,28 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from idealloop import clock_wave, logic_wave, modulate
+from idealloop import clock_wave, logic_wave, modulate, modulate_states
 from measure import dc, linearity, tone
 from measure.bitstream import (MeasureError, bit_mean, fit_harmonics, fit_sine, read_waveform, release_time,
                                sample_bits, sinc3, sinc3_gain)
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 PERIOD = 1 / 1.024e6
+
+
+def clocked_waves(time, value, start, decided, cycles):
+    """dout on one time grid with the comparator clock and x2, which steps just before each rising clk edge.
+
+    `decided` holds x2 in volts for each cycle from the rising clk edge at `start`.
+    """
+    clock_time, clock_value = clock_wave(cycles + 2, PERIOD, 1.8)
+    steps = start + PERIOD * np.arange(cycles) - 1e-9
+    grid = np.unique(np.concatenate([time, clock_time + start, steps, steps + 0.2e-9]))
+    value = np.interp(grid, time, value)
+    latch = np.interp(grid - start, clock_time, clock_value)
+    x2 = np.where(grid < steps[0], 0.0,
+                  np.asarray(decided)[np.clip(np.searchsorted(steps, grid, side="right") - 1, 0, cycles - 1)])
+    return grid, value, latch, x2
 
 
 class BitMean(unittest.TestCase):
@@ -176,18 +191,20 @@ class Files(unittest.TestCase):
 
 
 class Tone(unittest.TestCase):
-    def run_tone(self, amplitude, cycles=640, frequency=2e3, bend=lambda u: u):
+    def run_tone(self, amplitude, cycles=640, frequency=2e3, bend=lambda u: u, flipped=()):
         start = 9 * PERIOD
         indices = np.arange(cycles)
-        bits = modulate(bend(amplitude * np.sin(2 * math.pi * frequency * (indices * PERIOD + PERIOD))))
+        bits, decided = modulate_states(bend(amplitude * np.sin(2 * math.pi * frequency * (indices * PERIOD + PERIOD))))
         time, value = logic_wave(bits, PERIOD, 1.8)
         time = np.concatenate([[0.0], time + start])
         value = np.concatenate([[value[0]], value])
+        decided = 0.1 * decided
+        decided[list(flipped)] *= -1
+        time, value, latch, x2 = clocked_waves(time, value, start, decided, cycles)
         rsts = np.where(time < start + 3e-9, 1.8, 0.0)
-        clock_time, clock_value = clock_wave(cycles + 2, PERIOD, 1.8)
-        latch = np.interp(time - start, clock_time, clock_value)
         with tempfile.TemporaryDirectory() as folder:
-            np.savetxt(os.path.join(folder, "dout.txt"), np.column_stack([time, value, time, rsts, time, latch]))
+            np.savetxt(os.path.join(folder, "dout.txt"), np.column_stack([time, value, time, rsts, time, latch,
+                                                                          time, 0.9 + x2 / 2, time, 0.9 - x2 / 2]))
             printed = io.StringIO()
             os.environ["SIGNOFF_DIR"] = folder
             try:
@@ -197,6 +214,10 @@ class Tone(unittest.TestCase):
             finally:
                 del os.environ["SIGNOFF_DIR"]
         return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.getvalue().splitlines()}
+
+    def test_wrong_decisions(self):
+        self.assertEqual(self.run_tone(0.5)["wrong_decisions"], 0)
+        self.assertEqual(self.run_tone(0.5, flipped=(100, 200))["wrong_decisions"], 2)
 
     def test_half_scale(self):
         figures = self.run_tone(0.5)
@@ -323,9 +344,12 @@ class StraightLine(unittest.TestCase):
 
 
 class DcRun(unittest.TestCase):
-    def run_dc(self, u, common=0.45, told=None, glitches=()):
+    def run_dc(self, u, common=0.45, told=None, glitches=(), flipped=()):
         release = 9 * PERIOD
-        bits = modulate(np.full(256, u))
+        bits, decided = modulate_states(np.full(256, u))
+        # x2 in volts, 0.1 V a loop unit; the sign of each cycle in `flipped` is turned over
+        decided = 0.1 * decided
+        decided[list(flipped)] *= -1
         time, value = logic_wave(bits, PERIOD, 1.8)
         # a short pulse of the other level at each moment in `glitches`, in s after the release
         for moment in glitches:
@@ -338,13 +362,12 @@ class DcRun(unittest.TestCase):
         time = time + release
         time = np.concatenate([[0.0], time])
         value = np.concatenate([[0.0], value])
+        time, value, latch, x2 = clocked_waves(time, value, release, decided, 256)
         rsts = np.where(time < release + 3e-9, 1.8, 0.0)
         icm = np.full(time.size, common)
-        clock_time, clock_value = clock_wave(258, PERIOD, 1.8)
-        latch = np.interp(time - release, clock_time, clock_value)
         with tempfile.TemporaryDirectory() as folder:
             path = write_columns(folder, "dout.txt", time, value, time, rsts, time, icm, time, icm, time, icm,
-                                 time, icm, time, latch)
+                                 time, icm, time, latch, time, 0.9 + x2 / 2, time, 0.9 - x2 / 2)
             return run_main(dc, ["--wave", path, "--input", str(u if told is None else told), "--vdd", "1.8"],
                             folder)
 
@@ -363,6 +386,20 @@ class DcRun(unittest.TestCase):
         self.assertEqual(figures["late_changes"], 4)
         # only the second is outside the comparator clock
         self.assertEqual(figures["unclocked_changes"], 2)
+
+    def test_decisions_follow_x2(self):
+        figures = self.run_dc(0.3)
+        self.assertEqual(figures["wrong_decisions"], 0)
+        self.assertLess(figures["unjudged_decisions"], 20)
+
+    def test_wrong_decisions(self):
+        bits, decided = modulate_states(np.full(256, 0.3))
+        large = [k for k in range(256) if abs(decided[k]) * 0.1 >= 0.002][:3]
+        small = [k for k in range(256) if 0 < abs(decided[k]) * 0.1 < 0.0004][:1]
+        self.assertEqual(len(large), 3)
+        self.assertEqual(self.run_dc(0.3, flipped=large)["wrong_decisions"], 3)
+        if small:
+            self.assertEqual(self.run_dc(0.3, flipped=small)["wrong_decisions"], 0)
 
     def test_sign_is_caught(self):
         self.assertAlmostEqual(self.run_dc(0.5, told=-0.5)["dc_error"], 1.0, delta=4 / 256)

@@ -81,13 +81,12 @@ class PulseSource(unittest.TestCase):
 class Main(unittest.TestCase):
     names = phases.PERIODIC + phases.RESET
 
-    def waves(self, time):
+    def waves(self, time, reset_edges=((3 * PERIOD + 8e-9, 2e-9), (5 * PERIOD + 9e-9, 2e-9))):
         columns = [ramp_wave(time, sorted([(k * PERIOD + PERIOD / 2, 1e-9) for k in range(8)]
                                           + [(k * PERIOD + 1e-9, 1e-9) for k in range(1, 8)]), HIGH)]
         for index, name in enumerate(self.names):
             if name in phases.RESET:
-                edges = [(3 * PERIOD + 8e-9, 2e-9), (5 * PERIOD + 9e-9, 2e-9)]
-                columns.append(ramp_wave(time, edges, HIGH if name == "rsts" else 0.0))
+                columns.append(ramp_wave(time, list(reset_edges), HIGH if name == "rsts" else 0.0))
             else:
                 rise, fall = 20e-9 + index * 1e-9, 495e-9 + index * 1e-9
                 edges = sorted([(k * PERIOD + rise, 3e-9) for k in range(8)]
@@ -102,7 +101,7 @@ class Main(unittest.TestCase):
             sources = os.path.join(folder, "phases.spice")
             with redirect_stdout(io.StringIO()):
                 phases.main(["--wave", path, "--lines", ",".join(names), "--integrate", "7,9",
-                             "--sources", sources, "--vdd", str(HIGH)])
+                             "--sources", sources, "--release", "3", "--assertion", "5", "--vdd", str(HIGH)])
             with open(sources) as stream:
                 return stream.read()
 
@@ -117,6 +116,16 @@ class Main(unittest.TestCase):
         self.assertAlmostEqual((moments[1] + moments[2]) / 2, 7 * PERIOD + 8e-9, delta=0.05e-9)
         self.assertAlmostEqual((moments[3] + moments[4]) / 2, 8 * PERIOD + 9e-9, delta=0.05e-9)
 
+    def test_reset_edges_elsewhere(self):
+        time = np.linspace(0, 8 * PERIOD, 40001)
+        early = ((2 * PERIOD + 8e-9, 2e-9), (5 * PERIOD + 9e-9, 2e-9))
+        spike = ((1 * PERIOD + 8e-9, 1e-9), (1 * PERIOD + 10e-9, 1e-9),
+                 (3 * PERIOD + 8e-9, 2e-9), (5 * PERIOD + 9e-9, 2e-9))
+        late_assertion = ((3 * PERIOD + 8e-9, 2e-9), (6 * PERIOD + 9e-9, 2e-9))
+        for edges in (early, spike, late_assertion):
+            with self.subTest(edges=edges), self.assertRaises(MeasureError):
+                self.run_main(self.names, self.waves(time, edges), time)
+
     def test_missing_line(self):
         time = np.linspace(0, 8 * PERIOD, 20001)
         columns = self.waves(time)
@@ -130,7 +139,7 @@ class Main(unittest.TestCase):
                 stream.write("0 0 0\n1e-9 x 1.8\n")
             with self.assertRaises(MeasureError):
                 phases.main(["--wave", path, "--lines", "phi1", "--integrate", "7", "--sources",
-                             os.path.join(folder, "out.spice"), "--vdd", "1.8"])
+                             os.path.join(folder, "out.spice"), "--release", "3", "--assertion", "5", "--vdd", "1.8"])
 
 
 if __name__ == "__main__":
