@@ -8,7 +8,7 @@ set period 976.5625e-9
 set reset_cycles 8
 set cycles 256
 
-# The solver setting of benches/solver.spice. The circuit
+# The solver setting of benches/solver.spice with device bypass, as in the sine bench. The circuit
 # starts from its operating point, so eight cycles of reset clear the loop.
 proc deck {u} {
     global root period reset_cycles cycles
@@ -35,6 +35,7 @@ proc deck {u} {
         "xdut vdd 0 inp inn refp refn clk rst ibias dout bm_modulator" \
         "cdout dout 0 20f" \
         "xstep clk xdut.latch latch_step" \
+        ".options bypass=1" \
         ".tran 5n $stop 0 20n" \
         ".save v(dout) v(xdut.rsts) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sum2p) v(xdut.xint2.sum2n) v(xdut.latch) v(xdut.x2p) v(xdut.x2n)" \
         ".control" \

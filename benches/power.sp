@@ -21,6 +21,7 @@ cdout dout 0 20f
 
 * solver setting
 xstep clk xdut.latch latch_step
+.options bypass=1
 .tran 5n {48*period} 0 20n
 .save i(vdd)
 .meas tran supply_current avg i(vdd) from={16*period} to={48*period}

@@ -5,6 +5,7 @@ balancedmodulator settling: first integrator on the largest packet, normal and t
 .include benches/sources.spice
 .include benches/solver.spice
 .param period=976.5625n release=16 stretch=1 sign=1
+.csparam first={release}
 
 * +/-0.8 V input against the opposite DAC code: 0.26 V of x1 in one phase 2
 * stretch holds clk low after the packet cycle starts, so only its phase 2 is longer; ibias_scale is
@@ -72,8 +73,8 @@ let period = 976.5625e-9
 alterparam sign = 1
 alterparam stretch = 1
 reset
-let start = 16.5 * period - 20e-9
-let stop = 17 * period
+let start = (first + 0.5) * period - 20e-9
+let stop = (first + 1) * period
 let finish = stop + 20e-9
 tran 2n $&finish 0 10n
 meas tran release when v(xs.rsts)=0.7 fall=last
@@ -97,8 +98,8 @@ let offcharge = abs(qtvp) + abs(qtvn) + abs(qrcp) + abs(qrcn) + abs(qrsum)
 alterparam sign = 1
 alterparam stretch = 10
 reset
-let start = 16.5 * period - 20e-9
-let stop = 21.5 * period
+let start = (first + 0.5) * period - 20e-9
+let stop = (first + 5.5) * period
 let finish = stop + 20e-9
 tran 2n $&finish 0 10n
 meas tran release when v(xs.rsts)=0.7 fall=last
@@ -122,8 +123,8 @@ let offcharge = abs(qtvp) + abs(qtvn) + abs(qrcp) + abs(qrcn) + abs(qrsum)
 alterparam sign = -1
 alterparam stretch = 1
 reset
-let start = 16.5 * period - 20e-9
-let stop = 17 * period
+let start = (first + 0.5) * period - 20e-9
+let stop = (first + 1) * period
 let finish = stop + 20e-9
 tran 2n $&finish 0 10n
 meas tran release when v(xs.rsts)=0.7 fall=last
@@ -147,8 +148,8 @@ let offcharge = abs(qtvp) + abs(qtvn) + abs(qrcp) + abs(qrcn) + abs(qrsum)
 alterparam sign = -1
 alterparam stretch = 10
 reset
-let start = 16.5 * period - 20e-9
-let stop = 21.5 * period
+let start = (first + 0.5) * period - 20e-9
+let stop = (first + 5.5) * period
 let finish = stop + 20e-9
 tran 2n $&finish 0 10n
 meas tran release when v(xs.rsts)=0.7 fall=last

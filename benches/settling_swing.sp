@@ -5,6 +5,7 @@ balancedmodulator settling_swing: first integrator on the largest packet from x1
 .include benches/sources.spice
 .include benches/solver.spice
 .param period=976.5625n release=16 stretch=1 sign=1
+.csparam first={release}
 
 * Two packets of 0.17 V (+/-0.2 V input against the opposite DAC code) take x1 to about 0.34 V, and
 * a third at +/-0.8 V adds 0.26 V. The input steps in the phase 2 of the second packet. stretch holds
@@ -38,17 +39,17 @@ foreach polarity 1 -1
     alterparam sign = $polarity
     alterparam stretch = $length
     reset
-    let start = 18.5 * period - 20e-9
-    let stop = 19 * period
+    let start = (first + 2.5) * period - 20e-9
+    let stop = (first + 3) * period
     if $length > 1
-      let stop = 23.5 * period
+      let stop = (first + 7.5) * period
     end
     let finish = stop + 20e-9
     tran 2n $&finish 0 10n
     meas tran release when v(xs.rsts)=0.7 fall=last
     let release_cycle = release / period
     echo "release_cycle = $&release_cycle"
-    if abs(release_cycle - 16) > 0.1
+    if abs(release_cycle - first) > 0.1
       set released = 0
     end
     meas tran x1pstart find v(x1p) at=$&start
@@ -61,7 +62,7 @@ foreach polarity 1 -1
   end
 end
 
-* residual against the long phase for each sign, only if every run released at cycle 16; where x1
+* residual against the long phase for each sign, only if every run released in the intended cycle; where x1
 * starts and ends in the normal phase
 if $released = 1
   let residual = abs(tran1.step - tran2.step) / abs(tran2.step) * 100
@@ -69,7 +70,7 @@ if $released = 1
   let residual = abs(tran3.step - tran4.step) / abs(tran4.step) * 100
   echo "residual_pct = $&residual"
 else
-  echo "a run released away from cycle 16: no residual"
+  echo "a run released away from the intended cycle: no residual"
 end
 echo "step_v = $&tran2.step"
 echo "step_v = $&tran4.step"

@@ -1,9 +1,10 @@
 * Solver setting of every deck that holds bm_clkgen, whole modulator and stage 1 fixture alike
 
-* Gear with device bypass and KLU, at the default tolerances. With method=trap or larger trtol the
-* latches of the comparator, the DAC code and the reset synchroniser took decisions that the
-* circuit cannot take (design notes), so the decks keep this one.
-.options method=gear bypass=1 klu
+* Gear and KLU at the default tolerances. With method=trap or larger trtol the latches of the
+* comparator, the DAC code and the reset synchroniser took decisions that the circuit cannot take
+* (design notes), so the decks keep this one. Device bypass is left to the whole-modulator decks:
+* in the stage 1 fixture it lost about a third of a 1 mV input's charge per cycle.
+.options method=gear klu
 
 * Latch step control. The truncation-error check on the bench-only capacitor resolves each rising
 * edge of the comparator clock and keeps the steps at most 0.31 ns from the rising clk edge until

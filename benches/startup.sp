@@ -22,6 +22,7 @@ cdout dout 0 20f
 
 * solver setting
 xstep clk xdut.latch latch_step
+.options bypass=1
 .tran 5n 54.2u 0 20n uic
 .save v(xdut.rsts) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vicm) v(xdut.xint1.sump) v(xdut.xint1.sumn)
 

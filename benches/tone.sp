@@ -26,6 +26,7 @@ cdout dout 0 20f
 * and may be decided either way here; the comparator bench judges those decisions with steps of at
 * most 0.5 ns (design notes).
 xstep clk xdut.latch latch_step
+.options bypass=1
 .tran 5n {650*period} 0 20n
 .save v(dout) v(xdut.rsts) v(xdut.latch) v(xdut.x2p) v(xdut.x2n)
 .control
