@@ -4,7 +4,7 @@ balancedmodulator offset: first integrator drift at 0 and 1 mV differential inpu
 .include benches/stage1.spice
 .include benches/sources.spice
 .include benches/solver.spice
-.param period=976.5625n release=16 window=8
+.param period=976.5625n release=16 window=4
 .csparam release={release}
 .csparam window={window}
 
@@ -25,10 +25,13 @@ xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1
 xstep clk xs.latch latch_step
 
 .tran 5n {(release+2*window+5)*period} 0 20n
-.save v(x1p) v(x1n) v(xs.rsts)
+.save v(x1p) v(x1n) v(xs.rsts) v(xs.vocm)
 
-* drift over a window of an even number of cycles at each input, from the end of phase 2, so the
-* alternating DAC code cancels; the first window starts two cycles after the release
+* Drift over a window of an even number of cycles at each input, from the end of phase 2, so the
+* alternating DAC code cancels. The first window starts two cycles after the release. Windows of 4
+* cycles read two samples within 0.021 mV of 8 cycles (design notes). A shorter reset was tried and
+* refused: the x1 common mode is still settling from the operating point, and a sample read 4.1 mV
+* instead of 1.1 mV.
 .control
 run
 let period = 976.5625e-9
@@ -45,6 +48,13 @@ while k < 4
   let x1[k] = x1p_end - x1n_end
   let k = k + 1
 end
+* the common mode must have settled by the first window, as the drift assumes
+let moment = ends[0]
+meas tran vocm_start find v(xs.vocm) at=$&moment
+meas tran x1p_start find v(x1p) at=$&moment
+meas tran x1n_start find v(x1n) at=$&moment
+let start_cm_mv = abs((x1p_start + x1n_start) / 2 - vocm_start) * 1000
+echo "start_cm_mv = $&start_cm_mv"
 let drift_zero = (x1[1] - x1[0]) / window
 let drift_one = (x1[3] - x1[2]) / window
 * equivalent input offset: the drifts of the two inputs are 1 mV apart

@@ -831,3 +831,80 @@ The next attempt at the offset row is to double the length of the sinks and the 
 W/L (60/4 and 80/4), with the bias diodes following as in the section "Offset of the first
 integrator" so the currents stay put. At the same gm that would halve both shares and bring the
 total to about 0.74 mV, with the pair then the largest share. It has not been made or simulated.
+
+Flipped reset synchroniser in the stage 1 fixture
+-------------------------------------------------
+
+The offset and resonator benches ran the stage 1 fixture with the default trapezoidal integration
+and steps of up to 20 ns. With ``rst`` held high from t = 0 (extracted core, ss_hot), one 1.3 ns
+step at a rising edge of the comparator clock took ``master1`` of the reset synchroniser from
+1.62 V to 0.15 V, ``rsts`` fell for one cycle and x1 integrated one DAC packet (143 mV, 1 V times
+Cs1/Ci1). While ``rst`` is high both pass gates of that flop pass a 1, so the circuit cannot do this,
+and the point-to-point ringing that followed is the trapezoidal signature. In an offset sample
+such a flip shorts x1 inside a window and spoils the sample without a trace.
+
+Every deck that holds ``bm_clkgen`` now includes ``benches/solver.spice``: gear, KLU and the latch
+step control of the whole-modulator runs, at the default tolerances. The offset and resonator
+benches print ``rsts_extra_edges``, the edges of ``rsts`` other than the one release in the cycle
+the bench asks for (``measure/rsts.py``), with rows at 0 (``offset_reset_edges`` in every sample,
+``resonator_reset_edges``). The settling benches already refused a release away from its cycle,
+and the linearity bench now refuses one too. The clock generator bench keeps its own fine steps
+(trtol 1, reltol 1e-4), and a flipped flop there changes the number of ``rsts`` edges that it
+counts, so its measures fail.
+
+Device bypass stays out of the fixture decks. On one mismatch sample of the offset bench at tt
+(release at cycle 16, 8-cycle windows) the drifts at 0 and 1 mV of input lay 0.101 mV a cycle
+apart with gear and bypass, 0.150 mV without bypass and 0.150 mV with trapezoidal integration at
+reltol 1e-4, against 0.143 mV from Cs1/Ci1 alone. Bypass keeps a device's last currents and charges
+while its terminals move less than the tolerance, and here lost a third of the charge of the 1 mV
+input. The sample read 1.618 mV with bypass, 0.971 mV without and 0.968 mV in the tight trapezoidal
+reference. The default trapezoidal setting read 1.052 mV and flipped the synchroniser in the same
+run (``rsts_extra_edges`` = 1). The whole-modulator decks keep bypass, because their figures are
+held by the loop and moved by less than their margins with it (the sine by 0.12 mVrms, above).
+
+Glitch filter and second flop of the reset synchroniser
+-------------------------------------------------------
+
+The glitch filter on ``reset2`` was added after ``rsts`` spiked for about 1 ns at a comparator clock
+edge in whole-modulator runs at reltol 1e-3 and 3e-4. With ``rst`` steady, both pass gates of each
+latch pass the same level, so nothing in the circuit can move ``reset2``. The spikes were the
+solver's, like the flip above, and the filter only hid them. The second flop and the hold delay in
+front of it were there against metastability. At 1.024 MHz a metastable master has half a period
+to resolve before the slave passes it on, far more than a second flop adds, so the synchroniser is
+now one flop, and the filter, the hold delay and the second flop are gone (26 devices of 202).
+``rsts`` now falls at the first rising edge of the comparator clock after ``rst`` has been taken
+low, so the benches take ``rst`` low in the middle of the phase 2 before the cycle they call the
+release.
+
+With the solver setting, no stray ``rsts`` edge showed in any run listed in these notes. The
+clock rows did not move: 13.17 ps of skew (ss_hot), 10.64 ns of gap and 3.85 ns of early lead
+(ff_cold), 0.191 ns for the slowest edge (ss_cold), and 2.3 to 9.4 ps on the ``rsts`` pair (clkgen,
+``signoff sim`` at the four corners). The power bench at tt took 213.9 s of CPU for its 48 cycles
+against 230.9 s for the two-flop generator, run side by side (7.4 % less).
+
+A larger truncation tolerance in the whole modulator
+----------------------------------------------------
+
+The CPU of a whole-modulator cycle is the largest item of the sign-off run, so we tried to loosen
+the truncation-error tolerance with the latch step control rescaled to keep its short steps. Each
+setting ran the power bench's deck for 80 cycles at 0.2 FS, and every decision after the release
+was checked against the sign of x2 where the comparator clock crosses VDD/2, wherever x2 was 0.5 mV
+or more (63 cycles a run, ``measure.comparator``).
+
+==================================================  ============  ===============================
+Setting                                             Newton (tt)   Decisions against x2
+==================================================  ============  ===============================
+trtol 7 (default), step control as in the decks     100 %         none at tt and ff_cold
+trtol 14, frequencies times 2^(1/3)                 71 %          2 at ff_cold (6.8 and 22.4 mV)
+trtol 20, frequencies times 20/7 to the 1/3         60 %          1 at tt (0.8 mV), 6 at ff_cold
+trtol 28, frequencies times 4^(1/3)                 48 %          1 at tt (1.3 mV), 19 at ff_cold
+trtol 20 and 28, short steps also through the       56 %, 46 %    2 at tt (1.0 to 2.9 mV),
+StrongARM's evaluation                                            7 and 12 at ff_cold
+==================================================  ============  ===============================
+
+At ff_cold the wrong decisions reached 173 mV of x2, and at trtol 28 the set-reset latch also
+changed while the comparator clock was low. The decks stay at the default tolerance.
+
+A deck with ``.meas`` lines and a ``.control`` section that calls ``run`` simulates twice in batch
+mode: once in the control section and once more for the measures. No bench has both. The offset and
+resonator benches took their measures into their control sections when they gained one.

@@ -228,3 +228,71 @@ below failed, or could fail, as built.
      - ``ota1_swing`` row ``ota1_swing_gain`` (66 dB) and ``settling_swing`` row
        ``settling_residual_swing`` (0.05 %) on a packet that ends at x1 near +/-0.6 V, at every
        corner.
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted first integrator was read again cell by cell and bench by bench, with short
+runs of the stage 1 fixture from its rails and a profile of the whole modulator's CPU. Each case
+below failed, or could fail, as built. The offset resize (W3's next attempt) and the common-mode
+reference of OTA1 (W4) come with the model and are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The stage 1 fixture ran ``bm_clkgen`` with the default trapezoidal integration and 20 ns
+       steps. With ``rst`` held high (ss_hot), one 1.3 ns step flipped the synchroniser's master
+       node, ``rsts`` fell for a cycle and x1 integrated a packet of 143 mV. A flip inside an offset
+       window spoils that sample without a trace.
+     - serious
+     - Every deck that holds ``bm_clkgen`` includes ``benches/solver.spice`` (gear, KLU, the latch
+       step control), and the fixture decks run without device bypass, which lost a third of a
+       1 mV input's charge (design notes). The ``rsts`` glitch filter hid spikes of the same kind and
+       had no cause in the circuit, so it went with the second flop, whose metastability margin a
+       1 MHz clock does not need.
+     - rows ``offset_reset_edges`` (every sample) and ``resonator_reset_edges`` at 0;
+       ``settling`` and ``settling_swing`` refuse a release away from its cycle; ``linearity``
+       refuses any ``rsts`` edge but the ones it asks for.
+   * - W2
+     - ``linearity.tcl`` started its final deck from settled values that it never checked, and
+       printed 82.4 uV at ss_hot and reltol 1e-7 from a start with both OTA1 outputs at 1.618 V.
+       From both rails the fixture comes back to the clocked common mode within 10 to 15 cycles, so
+       the start was the bench's.
+     - serious
+     - The bench fails when ``rsts`` falls in the settling run, when x1p and x1n settle or start
+       more than 1 mV apart, when the settled x1 common mode lies more than 100 mV from ``vocm``
+       (the clocked error is 23 to 54 mV over the corners), when a log shows a transient operating
+       point, and when ``rsts`` switches anywhere but at the release and the assertion it asks for.
+     - ``linearity`` at every corner; the record at reltol 1e-7 in
+       ``doc/records/linearity_tolerance.txt``.
+   * - W3
+     - Offset sigma 1.29 mV: the OTA1 sinks give 0.93 mV of 1.23 mV computed, the sources
+       0.64 mV and the pair 0.48 mV.
+     - serious
+     - The table is in the design notes (Offset shares of the OTA1 loads), made by
+       ``make offsetshares``. The resize is the next attempt at the row.
+     - ``offset`` (row ``offset_sigma``, pending).
+   * - W5
+     - The landing CI took 5413 s of 7200 s before the model and the decimator's flow, and the sine
+       alone ran 51 minutes with the other runs beside it.
+     - moderate
+     - A larger truncation tolerance decided cycles against x2 at tt and ff_cold in every form tried
+       (design notes), so the decks keep the default. The synchroniser lost a flop (7.4 % less CPU a
+       cycle), the sine starts from its operating point with 8 cycles of reset like the DC runs, and
+       the offset windows are 4 cycles. The whole-circuit runs now print their decisions against x2.
+     - rows ``tone_wrong_decisions`` and ``modulator_wrong_decisions`` at 0; the CPU of every run
+       in ``doc/ci_budget.rst``. The budget itself is on the pending list.
+   * - W6
+     - On a fresh clone ``make typ`` stopped at once, because nothing built ``build/layout``
+       before the benches that simulate the drawn core.
+     - serious
+     - ``make typ``, ``corners``, ``crossed``, ``mismatch`` and ``bits`` depend on the drawn GDS
+       files, which are built from ``layout/core.tcl`` when missing or older.
+     - ``tests/test_make.py`` dry-runs those rules on a copy of the tracked files.
