@@ -10,7 +10,7 @@ RECORDS := doc/records
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: typ corners crossed mismatch offsetshares check test signoff ron plainswitch sndr decim bits layout lvs pex
+.PHONY: typ corners tolerance crossed mismatch offsetshares check test signoff ron plainswitch sndr decim bits layout lvs pex
 
 # whole modulator at typical: the 2 kHz tone through the transistors
 typ: $(CORE_GDS)
@@ -22,8 +22,15 @@ corners: $(CORE_GDS)
 	mkdir -p $(RECORDS)
 	echo "# make corners: benches/settling.sp, ss_hot, ibias 10 % low" > $(RECORDS)/settling_low_bias.txt
 	$(SIGNOFF) sim $(CONFIG) settling --corner ss_hot --at ibias_scale=0.9 | tee -a $(RECORDS)/settling_low_bias.txt
-	echo "# make corners: benches/linearity.tcl at reltol 1e-7, ten times the planned tolerance" > $(RECORDS)/linearity_tolerance.txt
-	$(SIGNOFF) sim $(CONFIG) linearity --corner tt,ss_hot,ss_cold,ff_cold --at reltol=1e-7 | tee -a $(RECORDS)/linearity_tolerance.txt
+	$(MAKE) --no-print-directory tolerance
+
+# the linearity bench at reltol 1e-7, ten times the planned tolerance, at the four corners
+tolerance: $(CORE_GDS)
+	mkdir -p $(RECORDS)
+	echo "# make tolerance: benches/linearity.tcl at reltol 1e-7, ten times the planned tolerance" > $(RECORDS)/linearity_tolerance.txt
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt,ss_hot,ss_cold,ff_cold --at reltol=1e-7 > build/tolerance.txt 2>&1; \
+		status=$$?; tee -a $(RECORDS)/linearity_tolerance.txt < build/tolerance.txt; exit $$status
 
 # each block's short benches once at the crossed corners of benches/crossed.toml, longest first
 CROSSED_CORNERS := ff_hot_low ss_cold_high fs_hot fs_cold sf_hot sf_cold ss_hot_rc_low ff_cold_rc_high

@@ -56,8 +56,7 @@ set fixture [list \
     "xinput sourcep sourcen inp inn bench_input" \
     "xclock clk bench_clock high=$vdd" \
     "vcode dout 0 $vdd" \
-    "xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1" \
-    "xstep clk xs.latch latch_step"]
+    "xs vdd inp inn refp refn clk rst ibias dout x1p x1n x2p x2n bench_stage1"]
 set report {}
 set index 0
 foreach {node name} $held {
@@ -68,6 +67,7 @@ lappend report "meas tran vocm_end find v(xs.vocm) at=[expr {26 * $period - 20e-
     "meas tran rsts_low min v(xs.rsts) from=[expr {$period}] to=[expr {26 * $period}]" "echo \"held rsts_low \$&rsts_low\""
 simulate $folder settled [join [concat [list "balancedmodulator linearity: settled state of the stage 1 fixture"] \
     $common $fixture [list \
+    "xstep clk xs.latch latch_step" \
     "vrst rst 0 $vdd" \
     ".tran 5n [expr {26 * $period}] 0 20n" \
     ".save [join [lmap {node name} $held {string cat v( $node )}]] v(xs.vocm) v(xs.rsts)" \
@@ -111,7 +111,8 @@ if {abs($centre) > 0.1} {
 puts "settled_x1_cm_mv = [format %.6g [expr {$centre * 1e3}]]"
 
 # clock generator edges: the same fixture with rst low from 2.5 to 4.5 cycles, so rsts falls at the
-# start of cycle 3 and rises at the start of cycle 5; fine steps
+# start of cycle 3 and rises at the start of cycle 5. Steps of at most 0.5 ns at reltol 1e-4 follow
+# the latches without the step control, whose switched source stops such a tight run.
 set saved [list v(clk)]
 foreach line $lines { lappend saved v(xs.$line) }
 simulate $folder edges [join [concat [list "balancedmodulator linearity: phase edges of bm_clkgen"] \

@@ -862,6 +862,11 @@ reference. The default trapezoidal setting read 1.052 mV and flipped the synchro
 run (``rsts_extra_edges`` = 1). The whole-modulator decks keep bypass, because their figures are
 held by the loop and moved by less than their margins with it (the sine by 0.12 mVrms, above).
 
+Before its first clock edge the synchroniser's flop holds whatever state the operating point left.
+In the resonator run at tt it started low and rose 8 ns into the first cycle, when the comparator
+clock first rose. That edge is the flop taking ``rst``, not a flip, so the count starts one clock
+period into the run and ``rsts`` must be high there.
+
 Glitch filter and second flop of the reset synchroniser
 -------------------------------------------------------
 

@@ -30,7 +30,7 @@ class ExtraEdges(unittest.TestCase):
 
     def count(self, *edges, start=HIGH):
         time, level = reset_wave(*edges, start=start)
-        return extra_edges(time, level, HIGH, self.release, 0.1 * PERIOD)
+        return extra_edges(time, level, HIGH, self.release, 0.1 * PERIOD, PERIOD)
 
     def test_clean_release(self):
         self.assertEqual(self.count(self.release + 5e-9), 0)
@@ -51,13 +51,16 @@ class ExtraEdges(unittest.TestCase):
     def test_early_release(self):
         self.assertEqual(self.count(self.release - PERIOD + 5e-9), 2)
 
-    def test_start_low(self):
-        self.assertEqual(self.count(PERIOD, self.release + 5e-9, start=0.0), 1)
+    def test_start_low_until_the_first_clock_edge(self):
+        self.assertEqual(self.count(0.01 * PERIOD, self.release + 5e-9, start=0.0), 0)
+
+    def test_start_low_after_the_first_cycle(self):
+        self.assertEqual(self.count(1.5 * PERIOD, self.release + 5e-9, start=0.0), 2)
 
     def test_release_outside_run(self):
         time, level = reset_wave(self.release + 5e-9)
         with self.assertRaises(MeasureError):
-            extra_edges(time, level, HIGH, 30 * PERIOD, 0.1 * PERIOD)
+            extra_edges(time, level, HIGH, 30 * PERIOD, 0.1 * PERIOD, PERIOD)
 
 
 class Files(unittest.TestCase):
