@@ -913,3 +913,22 @@ changed while the comparator clock was low. The decks stay at the default tolera
 A deck with ``.meas`` lines and a ``.control`` section that calls ``run`` simulates twice in batch
 mode: once in the control section and once more for the measures. No bench has both. The offset and
 resonator benches took their measures into their control sections when they gained one.
+
+Shorter fixture runs
+--------------------
+
+Without device bypass the fixture costs more a cycle, so we tried shorter runs, each against the
+run it would replace at tt (gear, no bypass, the latch step control). Two mismatch samples of the
+offset bench read 0.950 and 1.129 mV with 4-cycle windows against 0.971 and 1.123 mV with 8-cycle
+windows, and the bench now takes 4 (29 cycles a sample instead of 37). A release at cycle 8 instead
+of 16 was refused: the x1 common mode still lay 111 mV from ``vocm`` where the first window starts
+(17 to 21 mV after 16 cycles), and the second sample read 4.12 mV. The bench prints that distance
+with a row at 100 mV (``offset_start_cm``).
+
+The resonator bench keeps its two 32-cycle windows. With 16-cycle windows g read 0.000343 against
+0.000377 at tt and 0.000288 against 0.000323 at ff_cold, and with 16-cycle windows after a release
+at cycle 24 it read 0.000339 at tt. A tenth of the row's margin is 0.000018, so g depends on the
+window length more than that, and the longer window stays.
+
+The sine starts from its operating point with eight cycles of reset, as the DC runs do, instead of
+32, which were the minimum from power-up that the start-up bench covers.

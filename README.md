@@ -107,16 +107,21 @@ scripts under `FLOW_HOME` with the sky130hd libraries for its flow.
     make check    # the measurement tests, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what is missing and runs `make check`, which fails on a failed test or on SIGNOFF
-FAIL. `make corners`, `make crossed`, `make mismatch`, `make ron` and `make plainswitch` run what
-stays out of CI and record their output in `doc/records/`. `make plainswitch` runs the linearity
-bench on a copy of `bm_sc1` without its dummy switches and on the dummied schematic, side by side. `make crossed` runs the short benches of every block at the
+FAIL. On 8 cores `make typ` takes TYP_TIME and `make check` CHECK_TIME (clean-clone run E below).
+Every rule that simulates the drawn core draws it first (`make layout`) when its GDS files are
+missing or older than `layout/core.tcl`.
+
+`make corners`, `make tolerance`, `make crossed`, `make mismatch`, `make ron`, `make offsetshares`
+and `make plainswitch` run what stays out of CI and record their output in `doc/records/`.
+`make tolerance` runs the linearity bench at reltol 1e-7, ten times its own tolerance.
+`make plainswitch` runs the linearity bench on a copy of `bm_sc1` without its dummy switches and on
+the dummied schematic, side by side. `make crossed` runs the short benches of every block at the
 corners of `benches/crossed.toml`, which cross process, supply, temperature and the passives beyond
-the four locked corners. `make layout` draws `bm_sc1` and `bm_ota1` into `build/layout`, and
-`make lvs` and `make pex` extract and match them. `make signoff` and `make check` build the layout
-first, because the benches of `signoff/modulator.toml` simulate its extracted netlist. `make decim`
-runs the sinc3 decimator's testbench and its flow, and `make bits` records the testbench's
-transistor bitstream again. `make sndr` belongs to the model, which is not built yet, and fails
-with a one-line reason.
+the four locked corners. `make offsetshares` splits the computed offset of OTA1 by device. `make
+layout` draws `bm_sc1` and `bm_ota1` into `build/layout`, and `make lvs` and `make pex` extract and
+match them. `make decim` runs the sinc3 decimator's testbench and its flow, and `make bits` records
+the testbench's transistor bitstream again. `make sndr` belongs to the model, which is not built
+yet, and fails with a one-line reason.
 
 ## Where things are
 
