@@ -74,6 +74,7 @@ simulate $folder settled [join [concat [list "balancedmodulator linearity: settl
     ".control" \
     "run"] \
     $report [list \
+    "rusage time" \
     ".endc" \
     ".end"]] "\n"] linearity
 
@@ -124,6 +125,7 @@ simulate $folder edges [join [concat [list "balancedmodulator linearity: phase e
     ".control" \
     "run" \
     "wrdata [file join $folder edges.txt] [join $saved]" \
+    "rusage time" \
     ".endc" \
     ".end"]] "\n"] linearity
 
@@ -163,6 +165,7 @@ simulate $folder linearity [join [concat [list "balancedmodulator linearity: fir
     ".control" \
     "run" \
     "wrdata [file join $folder x1.txt] v(x1p) v(x1n)" \
+    "rusage time" \
     ".endc" \
     ".end"]] "\n"] linearity
 

@@ -4,7 +4,7 @@ balancedmodulator offset: first integrator drift at 0 and 1 mV differential inpu
 .include benches/stage1.spice
 .include benches/sources.spice
 .include benches/solver.spice
-.param period=976.5625n release=16 window=4
+.param period=976.5625n release=16 window=8
 .csparam release={release}
 .csparam window={window}
 
@@ -28,10 +28,8 @@ xstep clk xs.latch latch_step
 .save v(x1p) v(x1n) v(xs.rsts) v(xs.vocm)
 
 * Drift over a window of an even number of cycles at each input, from the end of phase 2, so the
-* alternating DAC code cancels. The first window starts two cycles after the release. Windows of 4
-* cycles read two samples within 0.021 mV of 8 cycles (design notes). A shorter reset was tried and
-* refused: the x1 common mode is still settling from the operating point, and a sample read 4.1 mV
-* instead of 1.1 mV.
+* alternating DAC code cancels. The first window starts two cycles after the release. Shorter
+* windows and a shorter reset were tried and refused (design notes).
 .control
 run
 let period = 976.5625e-9

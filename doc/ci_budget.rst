@@ -2,86 +2,103 @@ CI time budget
 ==============
 
 Every ngspice run is single-threaded, and ``signoff run`` starts the runs of the rows in their
-order, eight at a time on this machine (8 cores, Intel Xeon at 2.0 GHz). With eight runs at once
-each run takes about twice its time alone, so the minutes below, taken under that load, lie well
-above the CPU time.
+order, eight at a time on this machine (8 cores, Intel Xeon at 2.0 GHz). With eight runs at once a
+run takes up to twice its CPU time alone, so the seconds below, taken under that load, lie above
+what the same run needs on an idle machine. Each run prints its CPU seconds: the plain decks at
+their end, the decks with a ``.control`` section through ``rusage``. ``python3 -m measure.budget
+FOLDER`` adds them up by bench for the output folder of a ``signoff run``.
 
-The clean-clone CI run of commit 156b702 stopped at CI's two hours: its spec check alone took
-6462 s, against 5682 s for the same content on this machine (clean-clone run of 98cdad5), so the
-CI machine was about 1.14 times slower. Two causes were found and changed.
+Run E
+-----
 
-- Every bench ran two to four times longer at ff_cold than at tt, because the kit's L=0.15 NMOS
-  needs up to seven times the Newton iterations in a transient at -40 C (design notes). The clock
-  generator's NMOS are now at L=0.18. A DC run at ff_cold then took 21 to 23 minutes with eight to
-  nine runs sharing the cores, against 45 minutes before.
-- The offset bench integrates 37 cycles a sample instead of 53, with 8-cycle windows (design notes).
+The clean-clone ``bash .ci/run`` of commit a41b6ba (empty HOME, ``CI=true``) took 4706 s (78
+minutes) on this machine: the tests and the layout under a minute, ``signoff/core.toml`` about a
+minute, the spec check of ``signoff/modulator.toml`` 3898 s and its faults 720 s. Four linearity
+runs at reltol 1e-7 shared the machine for its first 15 minutes and a 30-sample offset run for its
+last 10, so an idle machine takes a few minutes less. The run ended red on a stale pending row
+(the offset row was met, below), which was then taken off the list; no circuit or bench changed
+after it except the offset windows (8 cycles again, about 900 s more CPU) and ``rusage`` lines.
 
-The whole modulator still costs about 3 s of CPU a clock cycle at tt with the setting that follows
-every comparator decision (latch step control, device bypass, gear). On 64 cycles of the sine deck
-at tt that is 331 accepted and 131 rejected time points a cycle at 4.4 Newton iterations each
-(load 58 %, factor 23 %, solve 6 % of the time, 2435 equations). Trapezoidal integration needs half
-the iterations but decides wrongly (design notes), and device bypass, KLU against Sparse, a 50 ns
-maximum step and a larger itl4 each changed the cost by a few percent or not at all.
-
-The whole clean-clone ``bash .ci/run`` of commit 41a3a42 (empty HOME) took 70.5 minutes on this
-machine: building and the core configuration about 5 minutes, the spec check of
-``signoff/modulator.toml`` 3846 s (5682 s for 98cdad5) and its fault check 317 s. At the 1.14
-times of the last CI machine that is about 80 minutes against CI's 120.
-
-.. list-table:: Runs of the clean-clone run of 41a3a42, with up to eight at once
+.. list-table:: CPU of the spec check of ``signoff/modulator.toml`` in run E, up to eight runs at once
    :header-rows: 1
 
    * - Bench
      - Runs
      - Longest run, s
      - All runs, s
-   * - tone (676 cycles, whole modulator)
-     - 1
-     - 3058
-     - 3058
    * - agree (266 cycles a run, whole modulator)
      - 12
-     - 1401 (ff_cold)
-     - 15220
-   * - offset (stage 1, 37 cycles a sample)
+     - 1248 (ff_cold)
+     - 13167
+   * - offset (stage 1, 29 cycles a sample in run E, 37 since)
      - 30
-     - 143
-     - 3560
-   * - linearity
+     - 151
+     - 4046
+   * - tone (650 cycles, whole modulator)
+     - 1
+     - 2474
+     - 2474
+   * - resonator (stage 1, 83 cycles)
      - 4
-     - 517
-     - 1812
-   * - resonator
+     - 498
+     - 1714
+   * - comparator (steps of at most 0.5 ns, reltol 1e-5)
      - 4
-     - 336
-     - 1234
-   * - clkgen
+     - 342
+     - 1309
+   * - clkgen (trtol 1, reltol 1e-4)
      - 4
-     - 296
-     - 1124
+     - 284
+     - 1055
    * - startup
      - 4
-     - 262
-     - 895
+     - 250
+     - 828
    * - settling, settling_swing
      - 4 each
-     - 228
-     - 1665
-   * - comparator (steps of at most 0.5 ns)
-     - 4
-     - 203
-     - 744
+     - 105
+     - 701
    * - power, loop1, loop2, noise, ota1_swing
      - 17
-     - 230
-     - 627
+     - 205
+     - 539
+   * - decim_flow (OpenROAD flow, 2 cores; from its logs)
+     - 1
+     - 499
+     - 499
+   * - linearity
+     - 4
+     - not printed
+     - not printed
+   * - all that printed
+     -
+     -
+     - 26332
 
-Since that run the comparator bench runs at reltol 1e-5 (about 1.6 times the time points of the
-default, design notes), so its four runs take longer, and the first integrator and
-the clock generator changed; the other benches keep their length. The next clean-clone run gives
-the new figures.
+The linearity decks printed no CPU in run E, because they called no ``rusage``; they do now. The
+fault check reran the resonator bench at the four corners on the planted copy for another 2512 s.
+The decimator's testbench takes about 24 s of CPU.
 
-The sine starts 726 s into the spec check and is its critical path. The budget of 40 minutes for
-the whole run and 20 minutes for a single simulation is still missed: the sine alone needs about
-34 minutes of CPU (51 minutes with the other runs beside it), and the twelve DC runs about 165
-CPU-minutes.
+Against the targets
+-------------------
+
+The targets are 60 minutes for the clean-clone run, 250 CPU-minutes for the spec check and 20
+minutes for any single simulation. Run E missed all three: about 440 CPU-minutes without the
+linearity runs, 78 minutes, and 41 minutes for the sine. The twelve DC runs alone take 219
+CPU-minutes under this load, because a whole-modulator cycle still costs about 4.1 s of CPU with
+eight runs at once (the power bench's 48 cycles took 214 s beside four other runs).
+
+What was tried, each in the design notes:
+
+- A larger truncation tolerance (trtol 14, 20 and 28) with the latch step control rescaled, and
+  with short steps through the StrongARM's evaluation: 29 to 54 % fewer Newton iterations, and
+  decisions against x2 at tt and ff_cold in every form.
+- A leaner clock generator: one synchroniser flop without the glitch filter, 26 devices fewer,
+  7.4 % less CPU a cycle.
+- Shorter runs: the sine starts with 8 cycles of reset instead of 32 (4 % of its cycles), while
+  shorter offset and resonator windows and a shorter fixture reset moved their figures by more than
+  their margins allow.
+
+The stage 1 fixture also costs more than before, because it now runs gear without device bypass,
+which the offset figure needs (design notes), and the latch step control. The budget stays on
+the pending list (``ci_budget``).

@@ -920,10 +920,18 @@ Shorter fixture runs
 Without device bypass the fixture costs more a cycle, so we tried shorter runs, each against the
 run it would replace at tt (gear, no bypass, the latch step control). Two mismatch samples of the
 offset bench read 0.950 and 1.129 mV with 4-cycle windows against 0.971 and 1.123 mV with 8-cycle
-windows, and the bench now takes 4 (29 cycles a sample instead of 37). A release at cycle 8 instead
-of 16 was refused: the x1 common mode still lay 111 mV from ``vocm`` where the first window starts
-(17 to 21 mV after 16 cycles), and the second sample read 4.12 mV. The bench prints that distance
-with a row at 100 mV (``offset_start_cm``).
+windows, and over 30 samples the sigma read 0.998 mV with 4-cycle windows (clean-clone run E of
+the README) and 0.992 mV with 8 (``signoff sim`` of the same circuit). Both meet the 1.0 mV row,
+but by less than the windows move a sample, so the bench keeps 8-cycle windows, which read within
+0.01 mV of 16 (first offset note). A release at cycle 8 instead of 16 was refused: the x1 common
+mode still lay 111 mV from ``vocm`` where the first window starts (17 to 24 mV after 16 cycles),
+and the second sample read 4.12 mV. The bench prints that distance with a row at 100 mV
+(``offset_start_cm``).
+
+The offset row is met on the final circuit with the accurate setting: 0.992 mV sigma over 30
+samples at tt (extracted core), against 1.29 mV from the trapezoidal default with its flips and
+its error of about 0.08 mV a sample (above). The margin is under 1 %, while a sigma from 30 samples
+is good to about 13 %, so the OTA1 load resize of the share table stays the next step.
 
 The resonator bench keeps its two 32-cycle windows. With 16-cycle windows g read 0.000343 against
 0.000377 at tt and 0.000288 against 0.000323 at ff_cold, and with 16-cycle windows after a release
@@ -932,3 +940,9 @@ window length more than that, and the longer window stays.
 
 The sine starts from its operating point with eight cycles of reset, as the DC runs do, instead of
 32, which were the minimum from power-up that the start-up bench covers.
+
+The settling residuals fell with the solver setting: 0.0003 to 0.0008 % over the four corners
+(settling and settling_swing, ``signoff sim``, extracted core) against 0.0078 to 0.0118 % with the
+trapezoidal default. A run at reltol 1e-4 without the step control read 0.00047 and 0.00012 % at
+tt against 0.00031 and 0.00004 %, so the residual now sits at the solver's floor, far below the
+0.05 % limit, and the older figures were the trapezoidal integration's.

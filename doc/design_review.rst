@@ -278,15 +278,16 @@ reference of OTA1 (W4) come with the model and are on the pending list.
      - serious
      - The table is in the design notes (Offset shares of the OTA1 loads), made by
        ``make offsetshares``. The resize is the next attempt at the row.
-     - ``offset`` (row ``offset_sigma``, pending).
+     - ``offset`` (row ``offset_sigma``, now met by under 1 % with the accurate fixture setting).
    * - W5
      - The landing CI took 5413 s of 7200 s before the model and the decimator's flow, and the sine
        alone ran 51 minutes with the other runs beside it.
      - moderate
      - A larger truncation tolerance decided cycles against x2 at tt and ff_cold in every form tried
        (design notes), so the decks keep the default. The synchroniser lost a flop (7.4 % less CPU a
-       cycle), the sine starts from its operating point with 8 cycles of reset like the DC runs, and
-       the offset windows are 4 cycles. The whole-circuit runs now print their decisions against x2.
+       cycle), and the sine starts from its operating point with 8 cycles of reset like the DC runs.
+       Shorter offset and resonator windows moved their figures by more than a tenth of the margin
+       and were refused. The whole-circuit runs now print their decisions against x2.
      - rows ``tone_wrong_decisions`` and ``modulator_wrong_decisions`` at 0; the CPU of every run
        in ``doc/ci_budget.rst``. The budget itself is on the pending list.
    * - W6

@@ -40,59 +40,59 @@ The figures below come from ngspice at the corners of the specification (tt 1.8 
 cells are schematics. The loop and noise benches drive the switches from bench phase sources and
 hold the OTA1 from the extracted netlist. The noise figure is an estimate from `.noise` in both
 phases, because ngspice has no periodic noise analysis. No figure comes from the model, which does
-not exist yet.
+not exist yet. Each row names its run:
 
-The first integrator (Ci1 at seven units, the refn DAC gates, the OTA1 sinks and CMFB phases) and
-the clock generator's final stages changed after the last clean-clone CI run of 41a3a42. Each row
-therefore names its run:
-
-- A: `signoff sim` of the final circuit (commit 5df7d27), at the four corners unless the row says
-  otherwise.
-- B: `signoff sim` of commit 03a36e3, the final circuit except the comparator clock driver, which
-  was at L=0.18 there (it drives only the comparator and the reset synchroniser).
-- C: `signoff sim` of commit 5c4ac6a, before the CMFB phase change and with that driver at L=0.18.
-- D: the clean-clone CI run of 41a3a42, before all of the changes above.
+- E: the clean-clone CI run of commit a41b6ba (`bash .ci/run`, empty HOME), the final circuit.
+  It ended red only on a pending row that its own figure had cleared (the offset row).
+- F: `signoff sim` of the offset bench with 8-cycle windows on the same circuit, as the bench
+  stands now (run E had 4-cycle windows, design notes).
+- G: `make tolerance`, the linearity bench at reltol 1e-7 on the same circuit.
 
 | Row | Limit | Worst | Corner | Margin | View | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Whole modulator, 0.5 FS 2 kHz sine, residual after sinc3 by 32 | 2.0 mVrms | 0.307 mVrms | tt | 1.69 mVrms | extracted | C | met |
-| Sine offset, second harmonic, late residual (own rows) | 1 mV, 0.2 mV, 1.0 mVrms | 0.094 mV, 0.063 mV, 0.222 mVrms | tt | 0.91 mV, 0.14 mV, 0.78 mVrms | extracted | C | met |
-| dout changes late or while the comparator clock is low, sine and DC runs (own rows) | 0 | 0 | tt sine, ff_cold 0 FS | | extracted | C | met |
-| Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0.0078 FS (0 FS at ff_cold 0 FS in C) | tt | 0.0156 FS | extracted, twelve runs | D | met |
-| In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 14.0 uVrms | ff_cold | 4.0 uVrms | extracted | B | met |
-| Offset sigma, 30 samples | 1.0 mV | 1.29 mV | tt | missed | extracted | A | pending |
-| Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 6.5 uV | ff_cold | 23.5 uV | extracted | A | met |
-| The same at reltol 1e-7, ten times the planned tolerance | | see `doc/records/linearity_tolerance.txt` | | | extracted | A | |
-| First-integrator settling residual, largest packet, both signs | 0.05 % | 0.0078 % | ss_cold | 0.042 % | extracted | B | met |
-| Settling residual of a full-scale packet from x1 near 0.35 V to near 0.6 V (own row) | 0.05 % | 0.0114 % | ss_cold | 0.039 % | extracted | B, ff_cold with the driver at L=0.15 | met |
-| OTA1 gain with x1 held at +/-0.6 V (own row) | 66 dB | 70.8 dB | ss_hot | 4.8 dB | extracted | B | met |
-| Lowest summing node on the largest packet (own row) | -0.25 V | -0.232 V | ss_cold | 0.018 V | extracted | B | met |
-| OTA1 phase margin, differential / common mode | 55 / 45 deg | 81.8 / 92.2 deg | ff_cold / ff_cold | 26.8 / 47.2 deg | extracted | B | met |
-| OTA2 phase margin, differential / common mode | 55 / 45 deg | 81.3 / 78.1 deg | ff_cold / ss_hot | 26.3 / 33.1 deg | schematic | D | met |
-| Output common mode 40 us after a 10 us supply ramp | 50 mV | 27.5 mV | ff_cold | 22.5 mV | extracted | B | met |
-| OTA1 input common mode after the release, first eight phase 2 (own row) | 50 mV | 3.9 mV | ss_hot | 46.1 mV | extracted | B | met |
-| Supply power | 300 uW | 198.0 uW | tt | 102.0 uW | extracted | D | met |
-| Resonator g on the transistors (own row) | 0.0002 to 0.0006 | 0.000325 to 0.000437 | ff_cold | 0.000125 | extracted | A | met |
-| Comparator: wrong decisions, late and unclocked changes, 10 uV to 1 mV held (own rows) | 0, 0, 0 | 0, 0, 0 | every corner | | schematic, reltol 1e-5 | B | met |
-| Clock pair skew (own row) | 15 ps | 13.1 ps | ss_hot | 1.9 ps | extracted loads | C | met |
-| Non-overlap gap, early lead, slowest edge (own rows) | 5 ns, 3 ns, 2 ns | 10.6 ns, 3.85 ns, 0.191 ns | ff_cold, ff_cold, ss_cold | 5.6 ns, 0.85 ns, 1.81 ns | extracted loads | C | met |
-| OTA1 and OTA2 tail margin (own rows) | 50 mV | 114.4 / 131.1 mV | ff_cold / ff_cold | 64.4 / 81.1 mV | extracted / schematic | B / D | met |
-| OTA1 gain at zero output difference, drawn core alone | 66 dB | 74.4 dB | ss_hot | 8.4 dB | extracted, signoff/core.toml | D | met |
+| Whole modulator, 0.5 FS 2 kHz sine, residual after sinc3 by 32 | 2.0 mVrms | 0.247 mVrms | tt | 1.75 mVrms | extracted | E | met |
+| Sine amplitude (own row) | 0.475 to 0.525 FS | 0.4996 FS | tt | 0.025 FS | extracted | E | met |
+| Sine offset, second harmonic, late residual (own rows) | 1 mV, 0.2 mV, 1.0 mVrms | 0.013 mV, 0.024 mV, 0.148 mVrms | tt | 0.99 mV, 0.18 mV, 0.85 mVrms | extracted | E | met |
+| Whole modulator, bitstream mean from reset at -0.5, 0, 0.5 FS | 0.0234 FS | 0.0078 FS | tt -0.5 FS | 0.0156 FS | extracted, twelve runs | E | met |
+| dout changes late or while the comparator clock is low, sine and DC runs (own rows) | 0 | 0 | every run | | extracted | E | met |
+| Decisions against the sign of an x2 of 0.5 mV or more, sine and DC runs (own rows) | 0 | 0 | every run | | extracted | E | met |
+| In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 14.0 uVrms | ff_cold | 4.0 uVrms | extracted | E | met |
+| Offset sigma, 30 samples | 1.0 mV | 0.992 mV | tt | 0.008 mV | extracted | F | met |
+| The same with 4-cycle windows | 1.0 mV | 0.998 mV | tt | 0.002 mV | extracted | E | met |
+| Stray reset edges, start common mode, every offset sample (own rows) | 0, 100 mV | 0, 24.4 mV | tt | 75.6 mV | extracted | E, F | met |
+| Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 6.88 uV | ff_cold | 23.1 uV | extracted | E | met |
+| The same at reltol 1e-7, ten times the bench's tolerance | | 6.26 uV | ff_cold | | extracted | G | moves 0.05 to 0.62 uV |
+| First-integrator settling residual, largest packet, both signs | 0.05 % | 0.00078 % | ss_hot | 0.049 % | extracted | E | met |
+| Settling residual of a full-scale packet from x1 near 0.35 V to near 0.6 V (own row) | 0.05 % | 0.00078 % | ss_hot | 0.049 % | extracted | E | met |
+| OTA1 gain with x1 held at +/-0.6 V (own row) | 66 dB | 70.8 dB | ss_hot | 4.8 dB | extracted | E | met |
+| Lowest summing node on the largest packet (own row) | -0.25 V | -0.233 V | ss_cold | 0.017 V | extracted | E | met |
+| OTA1 phase margin, differential / common mode | 55 / 45 deg | 81.8 / 92.2 deg | ff_cold / ff_cold | 26.8 / 47.2 deg | extracted | E | met |
+| OTA2 phase margin, differential / common mode | 55 / 45 deg | 82.3 / 78.1 deg | ff_cold / ss_hot | 27.3 / 33.1 deg | schematic | E | met |
+| Output common mode 40 us after a 10 us supply ramp | 50 mV | 29.4 mV | ff_cold | 20.6 mV | extracted | E | met |
+| OTA1 input common mode after the release, first eight phase 2 (own row) | 50 mV | 5.3 mV | ss_hot | 44.7 mV | extracted | E | met |
+| Supply power | 300 uW | 198.3 uW | tt | 101.7 uW | extracted | E | met |
+| Resonator g on the transistors (own row) | 0.0002 to 0.0006 | 0.000323 to 0.000434 | ff_cold | 0.000123 | extracted | E | met |
+| Stray reset edges in the resonator bench (own row) | 0 | 0 | every corner | | extracted | E | met |
+| Comparator: wrong decisions, late and unclocked changes, 10 uV to 1 mV held (own rows) | 0, 0, 0 | 0, 0, 0 | every corner | | schematic, reltol 1e-5 | E | met |
+| Clock pair skew (own row) | 15 ps | 13.2 ps | ss_hot | 1.8 ps | extracted loads | E | met |
+| Non-overlap gap, early lead, slowest edge (own rows) | 5 ns, 3 ns, 2 ns | 10.6 ns, 3.85 ns, 0.191 ns | ff_cold, ff_cold, ss_cold | 5.6 ns, 0.85 ns, 1.81 ns | extracted loads | E | met |
+| OTA1 and OTA2 tail margin (own rows) | 50 mV | 114.4 / 130.7 mV | ff_cold / ff_cold | 64.4 / 80.7 mV | extracted / schematic | E | met |
+| OTA1 gain at zero output difference, drawn core alone | 66 dB | 74.5 dB | ss_hot | 8.5 dB | extracted, signoff/core.toml | E | met |
+| Decimator: mismatched words, unknown bits after reset (Icarus and Verilator) | 0, 0 | 0, 0 | | | RTL | E | met |
+| Decimator setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 427.4 / 0.16 ns | slow / fast | 0.16 ns | routed, sky130hd | E | met |
+| Decimator route violations | 0 | 0 | | | routed, sky130hd | E | met |
+| Model against transistors, bitstream means | 0.0234 FS | model not built | | | | | pending |
 | Peak SNDR in 4 kHz, model | 84 dB | model not built | | | | | pending |
 
-The sine and the DC runs lost their offset and second harmonic once the solver was kept from
-flipping the comparator's output latch before the comparator clock (design notes). On the schematic
-the sine reads 0.21 mVrms without device bypass and 0.33 mVrms with it, against 0.25 to 0.43 mVrms for
-the ideal loop of the plan through the same measurement. The crossed corners of `make crossed` (recorded in
-`doc/records/crossed_corners.txt`, schematic, before the changes above) missed the clock skew at
-fs_hot, the start-up common mode at sf_hot and sf_cold, and the summing node at fs_cold and sf_cold.
-Rerun on the extracted core after the changes, the start-up common mode reads 25.0 mV at worst
-(sf_hot), the summing node -0.222 V (sf_cold), and the comparator decides every input right at
-sf_cold, fs_cold, sf_hot and fs_hot (runs B and C). The clock skew still reads 24.3 ps at fs_hot
-and 19.8 ps at sf_cold against 15 ps and is on the pending list. The clocked output common mode of
-OTA1 at the end of phase 2 lies 23 to 54 mV from `vocm` (loop1, run B) and that of OTA2 16 to
-29 mV (loop2, run D). The switch gates reach at most 7.7 kOhm at ss, 1.62 V,
--40 C (`make ron`, recorded in `doc/records/switch_ron.txt`).
+The offset row is met by under 1 %, while a sigma from 30 samples is good to about 13 %, so the
+OTA1 load resize stays the next step. It read 1.29 mV before the stage 1 fixture was run without
+device bypass and with a solver setting that follows the reset synchroniser (design notes). The
+crossed corners of `make crossed` (recorded in `doc/records/crossed_corners.txt`, before the
+first-integrator and clock changes) missed the clock skew at fs_hot and sf_cold, which is on the
+pending list; it has not been rerun since. The clocked output common mode of OTA1 at the end of
+phase 2 lies 23 to 54 mV from `vocm` (loop1, run E) and that of OTA2 22 to 28 mV (loop2, run E). The switch
+gates reach at most 7.7 kOhm at ss, 1.62 V, -40 C (`make ron`, recorded in
+`doc/records/switch_ron.txt`).
 
 ## Use
 
@@ -107,7 +107,8 @@ scripts under `FLOW_HOME` with the sky130hd libraries for its flow.
     make check    # the measurement tests, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what is missing and runs `make check`, which fails on a failed test or on SIGNOFF
-FAIL. On 8 cores `make typ` takes TYP_TIME and `make check` CHECK_TIME (clean-clone run E below).
+FAIL. On 8 cores `make check` took 78 minutes (run E below). `make typ` was not timed alone: its sine
+took 2474 s of CPU in run E with seven other runs beside it, so allow about 40 minutes.
 Every rule that simulates the drawn core draws it first (`make layout`) when its GDS files are
 missing or older than `layout/core.tcl`.
 
