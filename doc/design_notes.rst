@@ -946,3 +946,25 @@ The settling residuals fell with the solver setting: 0.0003 to 0.0008 % over the
 trapezoidal default. A run at reltol 1e-4 without the step control read 0.00047 and 0.00012 % at
 tt against 0.00031 and 0.00004 %, so the residual now sits at the solver's floor, far below the
 0.05 % limit, and the older figures were the trapezoidal integration's.
+
+Start of the linearity bench
+----------------------------
+
+The linearity bench passed the settled values of its first run into ``.ic`` and printed a figure
+whatever they were. At ss_hot and reltol 1e-7 it read 82.4 uV from a start with both OTA1 outputs at
+1.618 V, a state that the circuit does not have: started from both rails with ``rst`` high, the
+fixture came back to the clocked common mode within 10 to 15 cycles. The bench now fails when
+``rsts`` falls in the settling run, when x1p and x1n settle or start the integrations more than
+1 mV apart, when the settled x1 common mode lies more than 100 mV from ``vocm``, when a log shows a
+transient operating point (``benches/simulate.tcl``), and when ``rsts`` in the edge run switches
+anywhere but at the release and the assertion that it asks for (``measure/phases.py``). The clocked
+OTA1 output common mode lies 23 to 54 mV from ``vocm`` over the corners, so 100 mV passes the
+circuit's own error. The settled common mode read 19 to 26 mV from ``vocm`` at the four corners.
+
+The edge run dropped the latch step control: at reltol 1e-4 its switched source stopped the run
+with a time step too small at the first clock edge, and 0.5 ns steps at that tolerance follow the
+latches, as the ``rsts`` check shows.
+
+At reltol 1e-7 (``make tolerance``, ``doc/records/linearity_tolerance.txt``) the bench reads 4.71,
+5.32, 5.68 and 6.26 uV at tt, ss_hot, ss_cold and ff_cold, against 4.60, 5.27, 6.07 and 6.88 uV at
+its own 1e-6 (clean-clone run E of the README), so no corner moves by more than 0.62 uV.
