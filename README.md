@@ -131,7 +131,7 @@ yet, and fails with a one-line reason.
 | `spice/` | one block a file: `bm_sc1`, `bm_ota1`, `bm_sc2`, `bm_ota2`, `bm_comp`, `bm_clkgen`, `bm_bias`, and the parents `bm_integ1`, `bm_integ2`, `bm_modulator` |
 | `benches/` | plain ngspice decks, the command benches (`agree.tcl`, `linearity.tcl`, `decim_bench.tcl`), the decimator's testbench, the shared testbench sources and the crossed corners |
 | `rtl/`, `flow/` | the sinc3 decimator and its OpenROAD flow on sky130hd |
-| `measure/` | sampling of `dout`, sinc3, the sine and harmonic fits, the bitstream mean, comparator decisions, the copy of the clock edges, the straight-line fit, the decimator's bit file and the flow's reports |
+| `measure/` | sampling of `dout`, sinc3, the sine and harmonic fits, the bitstream mean, comparator decisions against x2, stray edges of the synchronised reset, the copy of the clock edges, the straight-line fit, the offset shares, the decimator's bit file, the flow's reports and the CPU budget of a sign-off folder |
 | `signoff/` | the locked corners and rows, the project's configuration and its pending list |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes, the decimator and the CI time budget |
