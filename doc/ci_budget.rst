@@ -19,6 +19,13 @@ last 10, so an idle machine takes a few minutes less. The run ended red on a sta
 (the offset row was met, below), which was then taken off the list; no circuit or bench changed
 after it except the offset windows (8 cycles again, about 900 s more CPU) and ``rusage`` lines.
 
+The clean-clone run of commit 66e5a05 (run H, empty HOME), the final benches, took 4633 s (77
+minutes) with nothing else on the machine: 111 passed, 0 failed, ``signoff/core.toml`` SIGNOFF PASS
+and ``signoff/modulator.toml`` SIGNOFF OPEN, its spec check 4085 s and its faults 479 s
+. Its runs printed 27976 s of CPU, with 5073 s for the 30 offset samples of 37 cycles,
+1854 s for the linearity decks, 11999 s for the twelve DC runs and 2292 s for the sine, and the
+flow adds about 500 s, so the spec check took about 475 CPU-minutes.
+
 .. list-table:: CPU of the spec check of ``signoff/modulator.toml`` in run E, up to eight runs at once
    :header-rows: 1
 
@@ -83,8 +90,8 @@ Against the targets
 -------------------
 
 The targets are 60 minutes for the clean-clone run, 250 CPU-minutes for the spec check and 20
-minutes for any single simulation. Run E missed all three: about 440 CPU-minutes without the
-linearity runs, 78 minutes, and 41 minutes for the sine. The twelve DC runs alone take 219
+minutes for any single simulation. Runs E and H missed all three: about 475 CPU-minutes, 77 to 78
+minutes, and 38 to 41 minutes for the sine. The twelve DC runs alone take 219
 CPU-minutes under this load, because a whole-modulator cycle still costs about 4.1 s of CPU with
 eight runs at once (the power bench's 48 cycles took 214 s beside four other runs).
 

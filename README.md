@@ -47,6 +47,8 @@ not exist yet. Each row names its run:
 - F: `signoff sim` of the offset bench with 8-cycle windows on the same circuit, as the bench
   stands now (run E had 4-cycle windows, design notes).
 - G: `make tolerance`, the linearity bench at reltol 1e-7 on the same circuit.
+- H: the clean-clone CI run of commit 66e5a05, the benches as they stand: green (111 passed), with
+  SIGNOFF OPEN on the model's two rows only. It gave every figure of E again and the offset of F.
 
 | Row | Limit | Worst | Corner | Margin | View | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +59,7 @@ not exist yet. Each row names its run:
 | dout changes late or while the comparator clock is low, sine and DC runs (own rows) | 0 | 0 | every run | | extracted | E | met |
 | Decisions against the sign of an x2 of 0.5 mV or more, sine and DC runs (own rows) | 0 | 0 | every run | | extracted | E | met |
 | In-band thermal noise at 85 C, input-referred (estimate) | 18 uVrms | 14.0 uVrms | ff_cold | 4.0 uVrms | extracted | E | met |
-| Offset sigma, 30 samples | 1.0 mV | 0.992 mV | tt | 0.008 mV | extracted | F | met |
+| Offset sigma, 30 samples | 1.0 mV | 0.992 mV | tt | 0.008 mV | extracted | F, H | met |
 | The same with 4-cycle windows | 1.0 mV | 0.998 mV | tt | 0.002 mV | extracted | E | met |
 | Stray reset edges, start common mode, every offset sample (own rows) | 0, 100 mV | 0, 24.4 mV | tt | 75.6 mV | extracted | E, F | met |
 | Sampled-charge nonlinearity, nine inputs across +/-0.8 V | 30 uV | 6.88 uV | ff_cold | 23.1 uV | extracted | E | met |
@@ -107,7 +109,7 @@ scripts under `FLOW_HOME` with the sky130hd libraries for its flow.
     make check    # the measurement tests, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what is missing and runs `make check`, which fails on a failed test or on SIGNOFF
-FAIL. On 8 cores `make check` took 78 minutes (run E below). `make typ` was not timed alone: its sine
+FAIL. On 8 cores `make check` took 77 minutes (run H below). `make typ` was not timed alone: its sine
 took 2474 s of CPU in run E with seven other runs beside it, so allow about 40 minutes.
 Every rule that simulates the drawn core draws it first (`make layout`) when its GDS files are
 missing or older than `layout/core.tcl`.
