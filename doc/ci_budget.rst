@@ -21,8 +21,7 @@ after it except the offset windows (8 cycles again, about 900 s more CPU) and ``
 
 The clean-clone run of commit 66e5a05 (run H, empty HOME), the final benches, took 4633 s (77
 minutes) with nothing else on the machine: 111 passed, 0 failed, ``signoff/core.toml`` SIGNOFF PASS
-and ``signoff/modulator.toml`` SIGNOFF OPEN, its spec check 4085 s and its faults 479 s
-. Its runs printed 27976 s of CPU, with 5073 s for the 30 offset samples of 37 cycles,
+and ``signoff/modulator.toml`` SIGNOFF OPEN, its spec check 4085 s and its faults 479 s. Its runs printed 27976 s of CPU, with 5073 s for the 30 offset samples of 37 cycles,
 1854 s for the linearity decks, 11999 s for the twelve DC runs and 2292 s for the sine, and the
 flow adds about 500 s, so the spec check took about 475 CPU-minutes.
 
