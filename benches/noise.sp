@@ -1,4 +1,4 @@
-balancedmodulator noise: stage 1 sampled thermal noise in both phases from .noise, referred to the input
+balancedmodulator noise: stage 1 sampled thermal noise in both phases and low-frequency noise in phase 2 from .noise, referred to the input
 .include benches/phases.spice
 .param period=976.5625n
 
@@ -67,6 +67,15 @@ noise v(across) vsp dec 20 100k 10g
 setplot noise2
 let phase2 = onoise_total^2
 
+* low band at the same point, 1 to 31.25 Hz and 31.25 Hz to 4 kHz (the lowest bin of the SNDR record
+* upwards); each grid ends exactly on its band edges
+noise v(across) vsp lin 122 1 31.25
+setplot noise4
+let below = onoise_total^2
+noise v(across) vsp oct 8 31.25 4k
+setplot noise6
+let record = onoise_total^2
+
 * phase 1: bottom plates on the input, top plates on vicm
 alter @v.xphases.v1[dc] = $&tran1.supply
 alter @v.xphases.v1b[dc] = 0
@@ -80,7 +89,7 @@ alter @v.xphases.vdp[dc] = 0
 alter @v.xphases.vdpb[dc] = $&tran1.supply
 op
 noise v(across) vsp dec 20 100k 10g
-setplot noise4
+setplot noise8
 let phase1 = onoise_total^2
 
 * white sampled noise spreads over half the clock rate, so the 4 kHz band holds 1/128 of it
@@ -92,6 +101,21 @@ echo "temperature_c = $&celsius"
 echo "phase1_uv = $&phase1_uv"
 echo "phase2_uv = $&phase2_uv"
 echo "inband_uv = $&inband"
+
+* Low-frequency noise across Cs1 in phase 2 adds to the sampled charge as the input does, and it lies
+* in the band already, so it counts whole, without the 1/128 of the sampled thermal noise. The low
+* band holds the 1/f noise and the continuous white floor of the same point.
+* The kit's flicker falls more slowly than 1/f (about f^-0.86 here), so the 1/f density at 1 Hz is
+* taken to give the power of the record band; the measured density at 1 Hz would leave the model
+* short there.
+let flicker_inband = sqrt(noise4.below + noise6.record) * 1e6
+let flicker_record = sqrt(noise6.record) * 1e6
+let flicker_1hz = flicker_record / sqrt(ln(4000 / 31.25))
+let flicker_corner = 4000 * (flicker_1hz / inband)^2
+echo "flicker_inband_uv = $&flicker_inband"
+echo "flicker_record_uv = $&flicker_record"
+echo "flicker_uv_1hz = $&flicker_1hz"
+echo "flicker_corner_hz = $&flicker_corner"
 rusage time
 .endc
 .end
