@@ -86,7 +86,16 @@ def bench_cells(bench, root=ROOT):
     return {cells} if isinstance(cells, str) else set(cells)
 
 
-def source_of(row, benches, drawn, root=ROOT):
+def extracted_in_run(spec, bench_name):
+    """Cells that the run folder's decks of a bench took from their layout, or None without decks."""
+    found = None
+    for path in sorted(Path(spec).glob(f"{bench_name}/*/cells.spice")):
+        found = found or set()
+        found |= set(re.findall(r"^\* (\w+), extracted by", path.read_text(), re.M))
+    return found
+
+
+def source_of(row, benches, drawn, root=ROOT, spec=None):
     bench_name = row["figure"].rpartition(".")[0]
     if bench_name == "model":
         return "model"
@@ -96,6 +105,10 @@ def source_of(row, benches, drawn, root=ROOT):
     if bench.get("no_corners"):
         return "flow" if "flow/" in bench.get("command", "") else "logic"
     source = "extracted core" if bench_cells(bench, root) & drawn else "schematic"
+    # a run with --schematic leaves the drawn cells out of its decks
+    extracted = extracted_in_run(spec, bench_name) if spec else None
+    if extracted is not None and not extracted & drawn:
+        source = "schematic"
     # the agreement bench runs the model beside the transistors
     if row["figure"] == "agree.mean_gap":
         return f"model against {source}"
@@ -194,13 +207,13 @@ def entry(row, values, table, source):
     return cells
 
 
-def build(rows, benches, drawn, values_path, table_path, root=ROOT):
+def build(rows, benches, drawn, values_path, table_path, root=ROOT, spec=None):
     values = read_values(values_path)
     table = read_table(table_path)
     unknown = sorted(set(values) - {row["name"] for row in rows})
     if unknown:
         raise TableError(f"{values_path}: rows that the configuration does not have: {', '.join(unknown)}")
-    return [entry(row, values, table, source_of(row, benches, drawn, root)) for row in rows]
+    return [entry(row, values, table, source_of(row, benches, drawn, root, spec)) for row in rows]
 
 
 def rst_cell(text):
@@ -226,7 +239,8 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         rows, benches, drawn = load_config(args.config)
-        entries = build(rows, benches, drawn, folder / "spec" / "values.csv", folder / "spec" / "table.md")
+        entries = build(rows, benches, drawn, folder / "spec" / "values.csv", folder / "spec" / "table.md",
+                        spec=folder / "spec")
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

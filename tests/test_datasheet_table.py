@@ -18,9 +18,9 @@ TABLE = os.path.join(RUN, "spec", "table.md")
 CONFIG = "tests/cases/datasheet_config.toml"
 
 
-def entries(values=VALUES, markdown=TABLE):
+def entries(values=VALUES, markdown=TABLE, spec=None):
     rows, benches, drawn = table.load_config(CONFIG)
-    return {cells["Row"]: cells for cells in table.build(rows, benches, drawn, values, markdown)}
+    return {cells["Row"]: cells for cells in table.build(rows, benches, drawn, values, markdown, spec=spec)}
 
 
 class Worst(unittest.TestCase):
@@ -48,6 +48,17 @@ class Worst(unittest.TestCase):
         self.assertEqual(found["buffer_swing"]["Source"], "schematic")
         self.assertEqual(found["sndr"]["Source"], "model")
         self.assertEqual(found["count_slack"]["Source"], "flow")
+
+    def test_source_of_the_run(self):
+        with tempfile.TemporaryDirectory() as spec:
+            os.makedirs(os.path.join(spec, "amp", "tt"))
+            path = os.path.join(spec, "amp", "tt", "cells.spice")
+            with open(path, "w") as stream:
+                stream.write("* The cells of bench amp\n* bm_core\n")
+            self.assertEqual(entries(spec=spec)["gain"]["Source"], "schematic")
+            with open(path, "w") as stream:
+                stream.write("* The cells of bench amp\n* bm_core, extracted by Magic\n")
+            self.assertEqual(entries(spec=spec)["gain"]["Source"], "extracted core")
 
     def test_no_percent_of_a_zero_limit(self):
         self.assertEqual(entries()["count_slack"]["Margin"], "0.16 ns")
