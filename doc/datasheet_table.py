@@ -171,6 +171,8 @@ def margin(row, value):
 
 
 def limit_text(row):
+    if "min" not in row and "max" not in row:
+        return "no limit"
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}"
     return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
@@ -189,6 +191,10 @@ def entry(row, values, table, source):
     for _, _, printed in found:
         if printed != unit:
             raise TableError(f"row {row['name']}: unit {printed!r} in the values against {unit!r} in the row")
+    if "min" not in row and "max" not in row:
+        numbers = [value for value, _, _ in found]
+        cells.update(Worst=f"{min(numbers):.5g} to {max(numbers):.5g}", Status="measured" + stretch)
+        return cells
     value, where, _ = min(found, key=lambda one: margin(row, one[0])[0])
     distance, bar = margin(row, value)
     shown = f"{distance:.4g} {unit}".strip()
@@ -196,14 +202,13 @@ def entry(row, values, table, source):
         shown += f" ({100 * distance / abs(bar):.3g} %)"
     cells.update(Worst=f"{value:.5g}", Where=where, Margin=shown, Status=("met" if distance >= 0 else "missed") + stretch)
     matches = [line for line in table if line[0] == (row.get("about") or row["name"])]
-    if table and not matches:
+    if not matches:
         raise TableError(f"row {row['name']} has values but no line in table.md")
-    if matches:
-        _, worst, place, status = matches[0]
-        table.remove(matches[0])
-        if worst != cells["Worst"] or place != where or not status.startswith(cells["Status"].split()[0]):
-            raise TableError(f"row {row['name']}: table.md gives {worst} at {place}, {status}, "
-                             f"the values {cells['Worst']} at {where}, {cells['Status']}")
+    _, worst, place, status = matches[0]
+    table.remove(matches[0])
+    if worst != cells["Worst"] or place != where or not status.startswith(cells["Status"].split()[0]):
+        raise TableError(f"row {row['name']}: table.md gives {worst} at {place}, {status}, "
+                         f"the values {cells['Worst']} at {where}, {cells['Status']}")
     return cells
 
 

@@ -968,3 +968,84 @@ latches, as the ``rsts`` check shows.
 At reltol 1e-7 (``make tolerance``, ``doc/records/linearity_tolerance.txt``) the bench reads 4.71,
 5.32, 5.68 and 6.26 uV at tt, ss_hot, ss_cold and ff_cold, against 4.60, 5.27, 6.07 and 6.88 uV at
 its own 1e-6 (clean-clone run E of the README), so no corner moves by more than 0.62 uV.
+
+Low-frequency noise of the first integrator
+-------------------------------------------
+
+The thermal estimate of the noise bench folds the white noise sampled in both phases into the band.
+The 1/f noise of OTA1 lies in the band already and is larger. In phase 2 the OTA1 input noise
+appears across Cs1 and adds to the sampled charge as the input does, and in phase 1 the top plates
+sit on ``vicm``, so nothing cancels it. The bench now runs two more ``.noise`` analyses at the held
+phase 2 point, from 1 Hz to 31.25 Hz and from 31.25 Hz to 4 kHz, and counts the noise across Cs1
+whole, without the 1/128 of the thermal estimate. 31.25 Hz is the lowest bin that the SNDR
+measurement counts in a 2^16-point record at 1.024 MHz. The bench prints four more figures, all
+referred to the input:
+
+=====================  ==========================================================================
+Figure                 Meaning
+=====================  ==========================================================================
+``flicker_inband_uv``  Noise across Cs1 from 1 Hz to 4 kHz, the 1/f noise and the white floor of
+                       the same point together, in uVrms
+``flicker_record_uv``  The same from 31.25 Hz to 4 kHz, in uVrms
+``flicker_uv_1hz``     k of a spectrum k^2/f with the power of ``flicker_record_uv`` over
+                       31.25 Hz to 4 kHz, in uV/sqrt(Hz)
+``flicker_corner_hz``  Frequency where k^2/f meets the white in-band density of the thermal
+                       estimate, ``inband_uv`` / sqrt(4 kHz)
+=====================  ==========================================================================
+
+The kit's flicker noise falls as about f^-0.86 at this point (0.87 from 1 to 10 Hz, 0.82 near
+4 kHz), not as 1/f. A 1/f spectrum through the density at 1 Hz (4.93 uV/sqrt(Hz) at tt, 85 C) would
+give only 10.9 uVrms over the record band against the 16.7 uVrms of the analysis, so the model's
+k^2/f is matched to the record band instead. Below 31.25 Hz that form overstates the noise, but the
+SNDR measurement does not count it there. The white floor makes 1.4 % of the power over the record
+band, and the thermal estimate counts it as well.
+
+The figures below come from ``signoff sim`` of the noise bench at e7cbdb7 with the extracted core,
+once at 85 C as the ``noise_inband`` row runs it and once at each corner's own temperature
+(``--at temp``). At 85 C ss_cold is the same point as ss_hot.
+
+==============  ==========  ==============  ==============  ============  ===========
+Corner          inband_uv   flicker_inband  flicker_record  flicker 1 Hz  Corner (Hz)
+==============  ==========  ==============  ==============  ============  ===========
+tt, 85 C        13.44       19.68           16.75           7.60          1280
+ss_hot, 85 C    12.83       19.79           16.84           7.65          1421
+ss_cold, 85 C   12.83       19.79           16.84           7.65          1421
+ff_cold, 85 C   14.01       19.51           16.60           7.54          1157
+tt, 27 C        12.14       18.70           15.93           7.23          1418
+ss_cold, -40 C  9.81        17.29           14.73           6.69          1859
+ff_cold, -40 C  10.77       17.10           14.56           6.61          1506
+==============  ==========  ==============  ==============  ============  ===========
+
+The noise figures are in uVrms and the 1 Hz density in uV/sqrt(Hz). The two low-band analyses add
+about 2 s of CPU to the 48 s of the bench at tt (``rusage``), and the bench's other figures are
+unchanged to the last printed digit at tt, ss_hot and ff_cold.
+
+To see which devices set it, we ran scratch copies of the bench's deck at tt, ss_hot and ff_cold,
+85 C, with a noise summary of every device. The OTA1 sinks give 92 % of the power over the record
+band at each of them. The shares at tt are:
+
+================================  ===============  ==========  ===========  ============
+Group                             Drawn fingers    Per finger  Group        Record band
+\                                                  (uVrms)     (uVrms)      share
+================================  ===============  ==========  ===========  ============
+NMOS sinks, XMS1 to XMS4          8 x 15/2         6.61        18.70        91.6 %
+PMOS sources, XMP1 and XMP2       4 x 20/2         2.26        4.53         4.3 %
+Input pair, XM1 and XM2           16 x 18.75/2     0.91        3.64         2.8 %
+Cascodes, tail, switches, rest                     under 0.2   under 0.4    under 0.1 %
+White floor                                                                 1.4 %
+================================  ===============  ==========  ===========  ============
+
+Finger and group figures are from 1 Hz to 4 kHz. The tail moves both sides alike and gives next to
+nothing. As for the offset, a load's input-referred share goes with (gm / gm_pair)^2 over its gate
+area, and a sink has a fifth of the area of a pair device with a little more gm. Per device, a sink
+gives 13 times the 1/f power of a pair device. Area and gm account for a factor of about 6, and
+the rest lies in the kit's flicker model of the two device types at their bias.
+
+This matters for the SNDR. Adding the ideal quantisation noise at the peak (15 uVrms at 0.42 Vrms,
+from the budgets of the architecture), the thermal estimate and 10 uV of distortion in quadrature
+gives 85.4 dB at tt, 85 C, and adding ``flicker_record_uv`` takes it to 83.5 dB (83.5 to 84.4 dB
+over the rows of the table). This is a sum by hand, not a model result, but the peak SNDR row can
+only be judged with the 1/f noise in the model. Loads at twice the length and the same W/L, as
+proposed for the offset, would cut the 1/f power of the sinks and sources by four at the same gm.
+Scaling the shares above, that computes to about 8.9 uVrms over the record band at tt, 85 C; it has
+not been simulated. Chopping OTA1 would remove it.

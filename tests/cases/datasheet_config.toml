@@ -32,3 +32,10 @@ figure = "count.slack_ns"
 min = 0
 unit = "ns"
 about = "Counter slack"
+
+[[spec]]
+name = "buffer_gain"
+figure = "buffer.gain_db"
+stretch = true
+unit = "dB"
+about = "Buffer gain"
