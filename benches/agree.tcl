@@ -2,7 +2,8 @@
 # Whole modulator from reset at the DC input in $SIGNOFF_DC, 256 cycles, through the signed-off netlist
 
 set root [pwd]
-source [file join $root benches simulate.tcl]
+source [file join $root benches blocks.tcl]
+source [file join $root model model.tcl]
 set folder $::env(SIGNOFF_DIR)
 set period 976.5625e-9
 set reset_cycles 8
@@ -46,6 +47,31 @@ proc deck {u} {
         ".end"] "\n"]
 }
 
+# mean of a model bit file, 1 for +1 and 0 for -1, over its first count bits
+proc model_mean {file count caller} {
+    set handle [open $file]
+    set bits {}
+    foreach line [split [read $handle] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {$line ni {0 1}} {
+            puts stderr "$caller: $file holds '$line', not a bit"
+            exit 1
+        }
+        lappend bits $line
+    }
+    close $handle
+    if {[llength $bits] < $count} {
+        puts stderr "$caller: $file holds [llength $bits] bits, not $count"
+        exit 1
+    }
+    set sum 0
+    foreach bit [lrange $bits 0 [expr {$count - 1}]] {
+        incr sum [expr {2 * $bit - 1}]
+    }
+    return [expr {double($sum) / $count}]
+}
+
 if {![info exists ::env(SIGNOFF_DC)] || ![string is double -strict $::env(SIGNOFF_DC)]} {
     puts stderr "agree: SIGNOFF_DC must hold one DC input in FS"
     exit 1
@@ -55,4 +81,29 @@ set run [file join $folder "dc_$u"]
 simulate $run deck [deck $u] agree
 
 puts "input_fs = $u"
-puts [exec python3 -m measure.dc --wave [file join $run dout.txt] --input $u]
+if {[catch {exec python3 -m measure.dc --wave [file join $run dout.txt] --input $u} output]} {
+    puts stderr "agree: $output"
+    exit 1
+}
+puts $output
+if {![regexp -line {^mean_fs = (\S+)$} $output -> transistor_mean]} {
+    puts stderr "agree: measure.dc printed no mean_fs"
+    exit 1
+}
+
+# The model from reset at the same input, with the parameters that move a 256-cycle mean taken at
+# this corner by the mean set of benches/blocks.tcl: the OTA gains and g.
+set model [file join $folder model]
+file mkdir $model
+lassign [model_parameters $root $model agree mean] params parameters figures
+foreach {name value} $parameters {
+    puts "model_$name = $value"
+}
+puts "model parameters left at their ideal values: [dict get $figures model_ideal]"
+
+model_compile $model
+set bits [file join $model bits.txt]
+model_run $model $params $bits -stimulus dc -amplitude $u -reset $reset_cycles -cycles $cycles
+set model_mean [model_mean $bits $cycles agree]
+puts "model_mean_fs = $model_mean"
+puts "mean_gap = [expr {abs($model_mean - $transistor_mean)}]"

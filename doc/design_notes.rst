@@ -1049,3 +1049,23 @@ only be judged with the 1/f noise in the model. Loads at twice the length and th
 proposed for the offset, would cut the 1/f power of the sinks and sources by four at the same gm.
 Scaling the shares above, that computes to about 8.9 uVrms over the record band at tt, 85 C; it has
 not been simulated. Chopping OTA1 would remove it.
+
+Power-up state of the synchroniser in the linearity edges run
+-------------------------------------------------------------
+
+``make plainswitch`` stopped at tt on the copy of bm_sc1 without dummies: the edges run of the
+linearity bench found rsts rising in cycle 0 before its release in cycle 3 and its assertion in
+cycle 5. The run starts from the operating point with rst high, and the one flop of the
+synchroniser takes the state that the operating point leaves until the first rising clk edge loads
+the asserted reset. On that copy it started low; on the dummied circuit it had always started high.
+The circuit did what it should, and the check was the fault: ``measure/phases.py`` now counts rsts
+edges from the first rising clk edge on, as ``measure/rsts.py`` already did for the offset and
+resonator benches, and fails when rsts is not high there (test ``test_power_up_state``). The settled
+run of the bench already judged rsts from one period on.
+
+With that, ``make plainswitch`` ran whole (``doc/records/plainswitch.txt``, schematics): without
+the dummies 1.24, 9.70, 9.03 and 1.48 uV at tt, ss_hot, ss_cold and ff_cold, with them 1.75, 10.39,
+6.68 and 1.87 uV. Only at ss_cold do the dummies lower the nonlinearity of the nine-input bench;
+at the other corners the copy without them reads 0.4 to 0.7 uV lower. Every figure is a twentieth to
+a third of the 30 uV row, so at this input range the charge that the dummies cancel is not what
+sets the nonlinearity.

@@ -21,6 +21,17 @@ def straight_line_error(inputs, steps):
     return float(slope), float(offset), float(np.max(np.abs(deviation)))
 
 
+def cubic_shape(inputs, steps):
+    """Offset, square and cube terms of the steps against their linear term, for u + p2 u^2 + p3 u^3."""
+    inputs, steps = np.asarray(inputs, dtype=float), np.asarray(steps, dtype=float)
+    if inputs.size < 5 or inputs.size != steps.size or np.unique(inputs).size < 5:
+        raise MeasureError("a cubic fit needs at least five distinct inputs with a step each")
+    cube, square, slope, offset = np.polyfit(inputs, steps, 3)
+    if slope == 0:
+        raise MeasureError("the steps do not follow the input")
+    return float(offset / slope), float(square / slope), float(cube / slope)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wave", default="x1.txt", help="wrdata file of x1p and x1n")
@@ -50,6 +61,11 @@ def main(arguments=None):
     slope, _, worst = straight_line_error(levels, steps)
     print(f"inl_uv = {worst * 1e6:.6g}")
     print(f"step_gain = {slope:.6g}")
+
+    # the shape of the injected charge for the real-number model, inputs in FS (1 V differential)
+    _, square, cube = cubic_shape(levels, steps)
+    print(f"injection_p2 = {square:.6g}")
+    print(f"injection_p3 = {cube:.6g}")
 
     # a fixture still settling from its start would read as curvature, since the inputs rise in time
     drift = np.interp(after[-1], time, common) - np.interp(after[0], time, common)

@@ -114,8 +114,12 @@ def main(arguments=None):
 
     # The run releases rsts once and asserts it again, each in the cycle that the stimulus asks for;
     # the cycle of the release is the one copied. Any other edge is a wrong start or a flipped
-    # synchroniser, so no sources are written.
-    resets = transitions(time, waves["rsts"], high, 0.0, time[-1])
+    # synchroniser, so no sources are written. Until the first rising clk edge the synchroniser's flop
+    # holds whatever the operating point left, so edges in cycle 0 are not counted, but rsts must be
+    # high from cycle 1.
+    if time[-1] < period or np.interp(period, time, waves["rsts"]) < high / 2:
+        raise MeasureError("rsts must be high from the first rising clk edge on")
+    resets = transitions(time, waves["rsts"], high, period, time[-1])
     moments = [(edge[0], int(edge[1] // period)) for edge in resets]
     if moments != [(-1, options.release), (1, options.assertion)]:
         raise MeasureError(f"rsts must fall in cycle {options.release} and rise in cycle {options.assertion} "

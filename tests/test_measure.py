@@ -314,6 +314,20 @@ class StraightLine(unittest.TestCase):
         with self.assertRaises(MeasureError):
             linearity.straight_line_error([0.1, 0.2], [1, 2])
 
+    def test_cubic_shape(self):
+        # a gain of -0.2 per volt with a square and a cube of known size, in both input orders
+        for levels in (self.levels, self.levels[::-1]):
+            with self.subTest(first=levels[0]):
+                steps = -0.2 * (3e-5 + levels + 4e-4 * levels ** 2 - 2e-4 * levels ** 3)
+                offset, square, cube = linearity.cubic_shape(levels, steps)
+                self.assertAlmostEqual(offset, 3e-5, delta=1e-9)
+                self.assertAlmostEqual(square, 4e-4, delta=1e-8)
+                self.assertAlmostEqual(cube, -2e-4, delta=1e-8)
+        with self.assertRaises(MeasureError):
+            linearity.cubic_shape([0.1, 0.2, 0.3, 0.4], [1, 2, 3, 4])
+        with self.assertRaises(MeasureError):
+            linearity.cubic_shape(self.levels, np.zeros(9))
+
     def test_from_waveform(self):
         # one integration a cycle in cycles 3, 5, ...; x1 is cleared and kicked by the reset in between
         levels = np.sort(self.levels)
@@ -332,6 +346,7 @@ class StraightLine(unittest.TestCase):
             write_columns(folder, "x1.txt", time, common + x1 / 2, time, common - x1 / 2)
             figures = run_main(linearity, arguments, folder)
             self.assertAlmostEqual(figures["step_gain"], 0.2, delta=1e-4)
+            self.assertIn("injection_p2", figures)
             self.assertAlmostEqual(figures["inl_uv"], 30 * (1 - 1 / 9 - 0.16 / 2.4), delta=2)
             self.assertAlmostEqual(figures["common_mode_drift_mv"], 3 * (cycles[-1] - cycles[0]) / (cycles[-1] + 1),
                                    delta=0.05)

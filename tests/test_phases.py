@@ -81,12 +81,12 @@ class PulseSource(unittest.TestCase):
 class Main(unittest.TestCase):
     names = phases.PERIODIC + phases.RESET
 
-    def waves(self, time, reset_edges=((3 * PERIOD + 8e-9, 2e-9), (5 * PERIOD + 9e-9, 2e-9))):
+    def waves(self, time, reset_edges=((3 * PERIOD + 8e-9, 2e-9), (5 * PERIOD + 9e-9, 2e-9)), reset_start=HIGH):
         columns = [ramp_wave(time, sorted([(k * PERIOD + PERIOD / 2, 1e-9) for k in range(8)]
                                           + [(k * PERIOD + 1e-9, 1e-9) for k in range(1, 8)]), HIGH)]
         for index, name in enumerate(self.names):
             if name in phases.RESET:
-                columns.append(ramp_wave(time, list(reset_edges), HIGH if name == "rsts" else 0.0))
+                columns.append(ramp_wave(time, list(reset_edges), reset_start if name == "rsts" else HIGH - reset_start))
             else:
                 rise, fall = 20e-9 + index * 1e-9, 495e-9 + index * 1e-9
                 edges = sorted([(k * PERIOD + rise, 3e-9) for k in range(8)]
@@ -125,6 +125,15 @@ class Main(unittest.TestCase):
         for edges in (early, spike, late_assertion):
             with self.subTest(edges=edges), self.assertRaises(MeasureError):
                 self.run_main(self.names, self.waves(time, edges), time)
+
+    def test_power_up_state(self):
+        # a flop that starts low loads the asserted reset at the first rising clk edge
+        time = np.linspace(0, 8 * PERIOD, 40001)
+        loaded = ((1e-9, 1e-9), (3 * PERIOD + 8e-9, 2e-9), (5 * PERIOD + 9e-9, 2e-9))
+        self.assertIn("vrsts ", self.run_main(self.names, self.waves(time, loaded, 0.0), time))
+        late = ((PERIOD + 5e-9, 1e-9), (3 * PERIOD + 8e-9, 2e-9), (5 * PERIOD + 9e-9, 2e-9))
+        with self.assertRaises(MeasureError):
+            self.run_main(self.names, self.waves(time, late, 0.0), time)
 
     def test_missing_line(self):
         time = np.linspace(0, 8 * PERIOD, 20001)
