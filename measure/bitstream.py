@@ -143,3 +143,22 @@ def fit_harmonics(samples, centres, frequency, rate, start_phase=0.0, order=3):
         columns += [np.sin(k * angle), np.cos(k * angle)]
     weights, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
     return float(weights[0]), [(float(weights[2 * k - 1]), float(weights[2 * k])) for k in range(1, order + 1)]
+
+
+def read_bit_file(path):
+    """Bits of a bit file as +1 and -1: comment lines starting with # at the head, then one 0 or 1 a line."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    head = 0
+    while head < len(lines) and lines[head].startswith("#"):
+        head += 1
+    body = [line.strip() for line in lines[head:]]
+    garbled = [number for number, line in enumerate(body, start=head + 1) if line not in ("0", "1")]
+    if garbled:
+        raise MeasureError(f"{path} line {garbled[0]} is not a bit: {lines[garbled[0] - 1]!r}")
+    if not body:
+        raise MeasureError(f"{path} holds no bits")
+    return np.where(np.array(body) == "1", 1.0, -1.0)
