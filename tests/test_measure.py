@@ -262,6 +262,48 @@ class Tone(unittest.TestCase):
                 del os.environ["SIGNOFF_DIR"]
 
 
+class ToneBits(unittest.TestCase):
+    """The sine figures of a bit file against those of the same bits as a transistor waveform."""
+
+    def run_bits(self, bits, cycles=640, sine_start=-PERIOD):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "bits.txt")
+            with open(path, "w") as stream:
+                stream.write("# ideal loop\n")
+                stream.writelines(f"{1 if bit > 0 else 0}\n" for bit in bits)
+            printed = io.StringIO()
+            with redirect_stdout(printed):
+                tone.main(["--bits", path, f"--sine-start={sine_start}", "--cycles", str(cycles),
+                           "--frequency", "2e3", "--amplitude", "0.5"])
+        return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.getvalue().splitlines()}
+
+    def test_same_figures_as_the_waveform(self):
+        bend = lambda u: u + 0.003 + 0.04 * u ** 2
+        bits = modulate(bend(0.5 * np.sin(2 * math.pi * 2e3 * (np.arange(640) * PERIOD + PERIOD))))
+        figures = self.run_bits(bits)
+        wave = Tone().run_tone(0.5, bend=bend)
+        self.assertEqual(set(figures), set(wave) - {"late_changes", "unclocked_changes", "wrong_decisions"})
+        for name, value in figures.items():
+            self.assertAlmostEqual(value, wave[name], delta=1e-6 * max(1.0, abs(value)), msg=name)
+        self.assertAlmostEqual(figures["dc_mv"], 8.0, delta=0.5)
+        self.assertAlmostEqual(figures["hd2_mv"], 5.0, delta=0.5)
+
+    def test_phase_from_sine_start(self):
+        # A sine at phase 0 a quarter period after the first bit is a negative cosine at the first bit.
+        # The loop delays its input by two cycles, which leaves 0.5 x 2 x 2 pi 2 kHz / 1.024 MHz in quadrature.
+        bits = modulate(-0.5 * np.cos(2 * math.pi * 2e3 * np.arange(640) * PERIOD))
+        figures = self.run_bits(bits, sine_start=0.125e-3)
+        self.assertAlmostEqual(figures["amplitude_fs"], 0.5, delta=0.01)
+        self.assertAlmostEqual(figures["quadrature_fs"], -0.0123, delta=0.003)
+
+    def test_short_and_missing(self):
+        with self.assertRaises(MeasureError):
+            self.run_bits(modulate(np.zeros(600)))
+        with self.assertRaises(MeasureError):
+            tone.main(["--bits", os.path.join(CASES, "missing_bits.txt"), "--sine-start", "0", "--cycles", "640",
+                       "--frequency", "2e3", "--amplitude", "0.5"])
+
+
 def write_columns(folder, name, *columns):
     path = os.path.join(folder, name)
     np.savetxt(path, np.column_stack(columns))
