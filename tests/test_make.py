@@ -32,7 +32,7 @@ class FreshCheckout(unittest.TestCase):
         self.assertFalse(os.path.exists(os.path.join(self.folder, "build")))
 
     def test_layout_before_simulation(self):
-        for target in ("typ", "corners", "crossed", "mismatch", "check"):
+        for target in ("typ", "corners", "crossed", "mismatch", "sndr", "check"):
             with self.subTest(target=target):
                 lines = self.dry_run(target)
                 drawn = [k for k, line in enumerate(lines) if line.startswith("magic ") and "layout/core.tcl" in line]
