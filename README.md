@@ -39,8 +39,8 @@ The figures below come from ngspice at the corners of the specification (tt 1.8 
 `bm_ota1` simulates their extracted layout (C only, `make layout`), marked extracted; the other
 cells are schematics. The loop and noise benches drive the switches from bench phase sources and
 hold the OTA1 from the extracted netlist. The noise figure is an estimate from `.noise` in both
-phases, because ngspice has no periodic noise analysis. No figure comes from the model, which does
-not exist yet. Each row names its run:
+phases, because ngspice has no periodic noise analysis. No figure in the table comes from the model.
+Each row names its run:
 
 - E: the clean-clone CI run of commit a41b6ba (`bash .ci/run`, empty HOME), the final circuit.
   It ended red only on a pending row that its own figure had cleared (the offset row).
@@ -123,8 +123,17 @@ corners of `benches/crossed.toml`, which cross process, supply, temperature and 
 the four locked corners. `make offsetshares` splits the computed offset of OTA1 by device. `make
 layout` draws `bm_sc1` and `bm_ota1` into `build/layout`, and `make lvs` and `make pex` extract and
 match them. `make decim` runs the sinc3 decimator's testbench and its flow, and `make bits` records
-the testbench's transistor bitstream again. `make sndr` belongs to the model, which is not built
-yet, and fails with a one-line reason.
+the testbench's transistor bitstream again.
+
+`make sndr` runs the real-number model (`model/bm_modulator.sv`, in Verilator) over 2^18 cycles a
+run, at amplitudes from -60 to -1 dBFS near 250 Hz and at the peak near 2 kHz, at tt and at the worst
+corner (`WORST_CORNER`, ss_hot unless given), with and without the 1/f term. It also sweeps g at tt
+and checks that the noise-free model toggles at zero input. It records the figures in
+`doc/records/sndr.txt` and draws `doc/sndr_amplitude.png` and `doc/model_spectrum.png`
+(matplotlib, installed by the rule when missing). It takes the parameter files of the model bench's
+runs, or any given as `PARAMS_TT` and `PARAMS_WORST`, for example
+`make sndr PARAMS_TT=tests/cases/model_params.txt PARAMS_WORST=tests/cases/model_params.txt`, which
+takes about 3 CPU-minutes.
 
 ## Where things are
 
@@ -133,10 +142,11 @@ yet, and fails with a one-line reason.
 | `spice/` | one block a file: `bm_sc1`, `bm_ota1`, `bm_sc2`, `bm_ota2`, `bm_comp`, `bm_clkgen`, `bm_bias`, and the parents `bm_integ1`, `bm_integ2`, `bm_modulator` |
 | `benches/` | plain ngspice decks, the command benches (`agree.tcl`, `linearity.tcl`, `decim_bench.tcl`), the decimator's testbench, the shared testbench sources and the crossed corners |
 | `rtl/`, `flow/` | the sinc3 decimator and its OpenROAD flow on sky130hd |
-| `measure/` | sampling of `dout`, sinc3, the sine and harmonic fits, the bitstream mean, comparator decisions against x2, stray edges of the synchronised reset, the copy of the clock edges, the straight-line fit, the offset shares, the decimator's bit file, the flow's reports and the CPU budget of a sign-off folder |
+| `model/` | the real-number model, its testbench, the Tcl procedures that compile and run it and sweep its SNDR, and the script of `make sndr` |
+| `measure/` | sampling of `dout`, sinc3, the sine and harmonic fits, the SNDR of bit files, the bitstream mean, comparator decisions against x2, stray edges of the synchronised reset, the copy of the clock edges, the straight-line fit, the offset shares, the decimator's bit file, the flow's reports and the CPU budget of a sign-off folder |
 | `signoff/` | the locked corners and rows, the project's configuration and its pending list |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes, the decimator and the CI time budget |
 
-Not built yet, and listed in `signoff/pending`: the real-number model, the datasheet, and the fault
-that comes with the model.
+Not built yet, and listed in `signoff/pending`: the model bench, which runs the blocks for the
+model's parameters, the datasheet, and the fault that comes with the model.
