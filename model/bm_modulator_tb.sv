@@ -26,8 +26,9 @@ module bm_modulator_tb;
         return c >= "0" && c <= "9";
     endfunction
 
+    // at most nine digits, so that the value fits an int
     function automatic bit is_integer(input string text);
-        if (text.len() == 0) return 1'b0;
+        if (text.len() == 0 || text.len() > 9) return 1'b0;
         for (int i = 0; i < text.len(); i++)
             if (!is_digit(text[i])) return 1'b0;
         return 1'b1;
