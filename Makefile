@@ -162,14 +162,15 @@ plainswitch:
 	} > $(RECORDS)/plainswitch.txt
 
 # The model's SNDR over amplitude at typical and at the worst corner, from the parameter files of
-# the model bench's runs (or any given as PARAMS_TT and PARAMS_WORST), 2^18 cycles a run. The model
+# the model bench's runs with the full parameter set (or any given as PARAMS_TT and PARAMS_WORST),
+# 2^18 cycles a run. The model
 # runs in Verilator and goes into build/sndr_model, because signoff sim empties build/sndr first.
 SNDR_RUN := build/sndr
 SNDR_MODEL := build/sndr_model
 SNDR_RECORD ?= 262144
 WORST_CORNER ?= ss_hot
-PARAMS_TT ?= $(SNDR_RUN)/spec/model/tt/params.txt
-PARAMS_WORST ?= $(SNDR_RUN)/spec/model/$(WORST_CORNER)/params.txt
+PARAMS_TT ?= $(SNDR_RUN)/spec/model/tt_full_1/params.txt
+PARAMS_WORST ?= $(SNDR_RUN)/spec/model/$(WORST_CORNER)_full_1/params.txt
 
 sndr: $(PARAMS_TT) $(PARAMS_WORST)
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
@@ -186,8 +187,8 @@ sndr: $(PARAMS_TT) $(PARAMS_WORST)
 	} > $(SNDR_MODEL)/sndr.txt
 	mv $(SNDR_MODEL)/sndr.txt $(RECORDS)/sndr.txt
 
-$(SNDR_RUN)/spec/model/tt/params.txt $(SNDR_RUN)/spec/model/$(WORST_CORNER)/params.txt &: $(CORE_GDS)
-	$(SIGNOFF) sim $(CONFIG) model --corner tt,$(WORST_CORNER) --out $(SNDR_RUN)
+$(SNDR_RUN)/spec/model/tt_full_1/params.txt $(SNDR_RUN)/spec/model/$(WORST_CORNER)_full_1/params.txt &: $(CORE_GDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,$(WORST_CORNER) --at full=1 --out $(SNDR_RUN)
 
 # sinc3 decimator: its testbench in Icarus and Verilator, then the stock flow on sky130hd (about 6 minutes)
 decim:

@@ -92,7 +92,7 @@ if {![regexp -line {^mean_fs = (\S+)$} $output -> transistor_mean]} {
 }
 
 # The model from reset at the same input, with the parameters that move a 256-cycle mean taken at
-# this corner by the mean set of benches/blocks.tcl: the OTA gains and g.
+# this corner by the mean set of benches/blocks.tcl: the OTA gains.
 set model [file join $folder model]
 file mkdir $model
 lassign [model_parameters $root $model agree mean] params parameters figures
@@ -101,9 +101,9 @@ foreach {name value} $parameters {
 }
 puts "model parameters left at their ideal values: [dict get $figures model_ideal]"
 
-model_compile $model
+model_compile $model -icarus
 set bits [file join $model bits.txt]
-model_run $model $params $bits -stimulus dc -amplitude $u -reset $reset_cycles -cycles $cycles
+model_run $model $params $bits -icarus stimulus dc amplitude $u record $cycles reset $reset_cycles
 set model_mean [model_mean $bits $cycles agree]
 puts "model_mean_fs = $model_mean"
 puts "mean_gap = [expr {abs($model_mean - $transistor_mean)}]"

@@ -141,8 +141,9 @@ proc block_offset {root folder caller} {
 }
 
 # The model's parameters at this corner and their file. The model bench takes the set that moves the
-# SNDR within a few CPU-minutes (lean): the OTA gains, g from the resonator with 4-cycle windows after
-# an 8-cycle reset, and the noise estimates. The agreement runs leave out the noise too (mean). The full set adds the settling
+# SNDR within a few CPU-minutes (lean): the OTA gains, g from the resonator with 16-cycle windows, and
+# the noise estimates. The agreement runs take the OTA gains alone (mean): between g = 0 and 0.0008 a
+# 256-cycle mean of the model moves by at most 2/256, and the resonator run would double their CPU. The full set adds the settling
 # error, the injection nonlinearity from the linearity deck at reltol 1e-5 and the offset; make sndr
 # runs it, and the design notes compare the two.
 proc model_parameters {root folder caller set} {
@@ -152,14 +153,15 @@ proc model_parameters {root folder caller set} {
     }
     set parameters [list \
         ota1_gain_db [block_ota_gain $root $folder bm_ota1 $caller] \
-        ota2_gain_db [block_ota_gain $root $folder bm_ota2 $caller] \
-        g [dict get [block_resonator $root $folder 16 16 $caller] g]]
+        ota2_gain_db [block_ota_gain $root $folder bm_ota2 $caller]]
     set figures {}
     if {$set eq "mean"} {
-        set ideal {thermal_uv 0 flicker_uv 0 settling_error 0 injection_p2 0 injection_p3 0 offset_fs 0}
+        # g at its drawn value, 1.05 Cr/Ci1 with Cr 4.38 fF and Ci1 10.5 pF
+        set ideal {g 0.000438 thermal_uv 0 flicker_uv 0 settling_error 0 injection_p2 0 injection_p3 0 offset_fs 0}
         lappend parameters {*}$ideal
         lappend figures model_ideal [join [dict keys $ideal] ,]
     } else {
+        lappend parameters g [dict get [block_resonator $root $folder 16 16 $caller] g]
         lappend parameters {*}[block_noise $root $folder $caller]
     }
     if {$set eq "full"} {

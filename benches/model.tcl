@@ -22,21 +22,21 @@ foreach {name value} $figures {
         puts "$name = $value"
     }
 }
-model_compile $folder
-
 if {$argv eq "tone"} {
+    model_compile $folder -icarus
     # 8 reset cycles, then 640 cycles of 0.5 FS at 2 kHz with the sine at phase 0 at the release
     set bits [file join $folder tone_bits.txt]
-    model_run $folder $params $bits -stimulus sine -amplitude 0.5 -frequency 2000 -reset 8 -cycles 640
+    model_run $folder $params $bits -icarus stimulus sine amplitude 0.5 frequency 2e3 record 640 reset 8 start 0
     if {[catch {exec python3 -m measure.tone --bits $bits --sine-start 0 --cycles 640 --frequency 2e3 --amplitude 0.5} output]} {
         puts stderr "model: $output"
         exit 1
     }
     puts $output
 } elseif {$argv eq ""} {
-    foreach line [model_sndr $folder $params 65536] {
-        puts $line
-    }
+    model_compile $folder
+    # the row's figure with the 1/f term, and the thermal one without it
+    puts [model_sndr $folder $params 65536]
+    puts [model_sndr $folder $params 65536 -thermal]
 } else {
     puts stderr "model: unknown argument '$argv'"
     exit 1

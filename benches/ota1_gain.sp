@@ -30,8 +30,8 @@ ccm vicm 0 1p
 * output difference at DC, and take the test signal through 1 F, so the loop is open from well
 * below 1 Hz. The output common mode is held by 0.6 nA through two 1 GOhm legs, which puts the
 * CMFB node 0.3 V below it, as the switched CMFB does with vocm - vbn on its capacitors.
-vsp sourcep 0 dc 0 ac 0.5
-vsn sourcen 0 dc 0 ac -0.5
+vsp sourcep 0 0 ac 0.5
+vsn sourcen 0 0 ac -0.5
 cp sourcep inp 1
 cn sourcen inn 1
 rbp vicm inp 1g

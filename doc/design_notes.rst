@@ -1069,3 +1069,43 @@ the dummies 1.24, 9.70, 9.03 and 1.48 uV at tt, ss_hot, ss_cold and ff_cold, wit
 at the other corners the copy without them reads 0.4 to 0.7 uV lower. Every figure is a twentieth to
 a third of the 30 uV row, so at this input range the charge that the dummies cancel is not what
 sets the nonlinearity.
+
+Real-number model and its parameters
+------------------------------------
+
+The model (``model/bm_modulator.sv``) runs the loop equations of the plan in loop units, with the
+coefficients of the drawn capacitors. One unit of x1 is 2 Cs1/Ci1 x 1 V = 0.286 V across the OTA1
+outputs and one unit of x2 is 2 Cs2b/Ci2 x 1 V = 0.300 V across the OTA2 outputs, 1.05 times the x1
+unit as the resonator bench takes it for g. Stage 2 samples x1 on Cs2a = 212 fF, so its x1
+coefficient is 0.505 where the plan has 0.5. A finite OTA gain becomes a leak and a packet scale
+from the charge at the summing node, and 1/f noise is a sum of 21 one-pole sources, three a decade
+from 0.1 Hz, scaled to the density at 1 Hz that the noise bench prints (``flicker_uv_1hz``, the
+k of k^2/f that holds the .noise power over the SNDR record's band). Icarus and Verilator give the
+same bits; the sweeps run in Verilator (5.5 s of CPU for eleven 2^16-point runs against 277 s in
+Icarus).
+
+The parameters come from short runs of the transistor blocks at the bench's own corner, through
+``benches/blocks.tcl``. The model bench takes the OTA gains (``ota1_gain.sp`` with bm_ota1 and with
+bm_ota2), g from the resonator deck with 16-cycle windows, and the thermal and 1/f estimates of the
+noise deck. That set costs about 7.5 CPU-minutes at tt under load, of which the resonator is about
+three quarters. The settling error, the injection nonlinearity (a cubic fitted to the nine steps of
+the linearity deck at reltol 1e-5) and the offset (the offset deck at the nominal point) take about
+15 CPU-minutes more and move the SNDR by less than its noise, so the model bench leaves them at
+their ideal values and says so in its output, and ``make sndr`` takes them (``--at full=1``). The
+agreement runs take the OTA gains alone: in the noise-free model a 256-cycle mean from reset moves
+by at most 2/256 between g = 0 and 0.0008 and between OTA gains of 50 and 75 dB, a third of the
+6/256 row, while a resonator run would add a quarter to each DC run.
+
+The resonator deck needs its long windows. With 4-cycle windows after an 8-cycle reset it read g =
+0.000132 at tt, with 16-cycle windows after 16 cycles 0.000343; the bench's 32-cycle windows read
+9 % above 16 (earlier note). Each window starts where x2 reverses in phase 2 of the last cycle of
+the one before, so a short window carries a share of that cycle and of the settling after the
+release. The linearity deck at reltol 1e-5 read 5.44 uV at tt against 4.60 uV for the bench at
+1e-6 and 4.71 uV at 1e-7 (run G); its cubic gave p2 = 5.7e-6 and p3 = -3.5e-5, in FS, which put
+the third harmonic of a -3 dBFS tone some 100 dB below it.
+
+At tt the model bench gave a peak SNDR of 84.5 dB at -3 dBFS with the 1/f term and 87.0 dB (at -4 dBFS) without
+it (2^16 points, ``signoff sim``, lean set, extracted core before the OTA1 load resize). The OTA
+gains move it little: in the model, OTA2 at 50, 40, 30 and 20 dB gives 84.6, 84.5, 83.2 and 77.5 dB
+and OTA1 at 50 to 30 dB stays within 84.6 to 85.0 dB, so the row rests on the noise of the first
+integrator, of which the 1/f part of the OTA1 loads is the largest share.

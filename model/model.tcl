@@ -20,9 +20,14 @@ proc model_exec {log args} {
     }
 }
 
-proc model_compile {folder} {
+# model_compile FOLDER ?-icarus?: both builds, or with -icarus the Icarus build alone for short runs
+proc model_compile {folder {only ""}} {
     global model_sources
-    foreach tool {iverilog vvp verilator} {
+    if {$only ni {"" -icarus}} {
+        model_fail "model_compile has no option $only"
+    }
+    set tools [expr {$only eq "-icarus" ? {iverilog vvp} : {iverilog vvp verilator}}]
+    foreach tool $tools {
         if {[auto_execok $tool] eq ""} {
             model_fail "$tool is not on PATH"
         }
@@ -34,6 +39,9 @@ proc model_compile {folder} {
     }
     file mkdir $folder
     model_exec [file join $folder icarus_compile.log] iverilog -g2012 -o [file join $folder model.vvp] {*}$model_sources
+    if {$only eq "-icarus"} {
+        return
+    }
     set build [file join $folder verilator]
     file delete -force $build
     model_exec [file join $folder verilator_compile.log] \
