@@ -59,10 +59,26 @@ let sn = v(sumn)[last]
 let sc = v(cmfb)[last]
 let clocked_icm = (sp + sn) / 2
 let clocked_ocm = (v(lp)[last] + v(ln)[last]) / 2
-let clocked_ocm_error = (clocked_ocm - v(vocm)[last]) * 1000
 echo "clocked_input_cm_v = $&clocked_icm"
 echo "clocked_output_cm_v = $&clocked_ocm"
-echo "clocked_output_cm_error_mv = $&clocked_ocm_error"
+
+* Output common mode against vocm at the ends of the phase 2 of cycles 9 to 12, the four after the
+* release, where x1 stays within +/-0.6 V (it ramps by one packet a cycle). The figure is the one of
+* largest magnitude, with its sign, from the last time point of each phase 2 (8 ns before phi2 falls).
+let clock_period = 976.5625n
+let ocm_error = ((v(lp) + v(ln)) / 2 - v(vocm)) * 1000
+let worst_cm_error = 0
+let cycle = 9
+dowhile cycle <= 12
+  let phase2_end = cycle * clock_period - 8n
+  let index = floor(mean(time le phase2_end) * length(time) + 0.5) - 1
+  let cm_error = ocm_error[index]
+  if abs(cm_error) > abs(worst_cm_error)
+    let worst_cm_error = cm_error
+  end
+  let cycle = cycle + 1
+end
+echo "ota1_cm_error_mv = $&worst_cm_error"
 let scm = (sp + sn) / 2
 alter vhcm dc = $&scm
 alter vhc dc = $&sc

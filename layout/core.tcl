@@ -4,35 +4,40 @@
 # instance, model, total W, L, fingers (um). The OTA1 pair is drawn as single-finger units, so its
 # finger count is the number of units of each device.
 set ota1_sizes {
-    XMT  pfet_01v8 80  2    4
-    XM1  pfet_01v8 150 2    8
-    XM2  pfet_01v8 150 2    8
-    XMS1 nfet_01v8 30  2    2
-    XMS2 nfet_01v8 30  2    2
-    XMS3 nfet_01v8 30  2    2
-    XMS4 nfet_01v8 30  2    2
-    XMC1 nfet_01v8 30  1    2
-    XMC2 nfet_01v8 30  1    2
-    XMC3 pfet_01v8 45  1    3
-    XMC4 pfet_01v8 45  1    3
-    XMP1 pfet_01v8 40  2    2
-    XMP2 pfet_01v8 40  2    2
-    XS1N nfet_01v8 1   0.15 1
-    XS1P pfet_01v8 1   0.15 1
-    XS2N nfet_01v8 1   0.15 1
-    XS2P pfet_01v8 1   0.15 1
-    XS3N nfet_01v8 1   0.15 1
-    XS3P pfet_01v8 1   0.15 1
-    XS4N nfet_01v8 1   0.15 1
-    XS4P pfet_01v8 1   0.15 1
-    XS5N nfet_01v8 1   0.15 1
-    XS5P pfet_01v8 1   0.15 1
-    XS6N nfet_01v8 1   0.15 1
-    XS6P pfet_01v8 1   0.15 1
-    XS7N nfet_01v8 1   0.15 1
-    XS7P pfet_01v8 1   0.15 1
-    XS8N nfet_01v8 1   0.15 1
-    XS8P pfet_01v8 1   0.15 1
+    XMT   pfet_01v8 80  2    4
+    XM1   pfet_01v8 150 2    8
+    XM2   pfet_01v8 150 2    8
+    XMS1  nfet_01v8 60  4    4
+    XMS2  nfet_01v8 60  4    4
+    XMS3  nfet_01v8 60  4    4
+    XMS4  nfet_01v8 60  4    4
+    XMC1  nfet_01v8 30  1    2
+    XMC2  nfet_01v8 30  1    2
+    XMC3  pfet_01v8 45  1    3
+    XMC4  pfet_01v8 45  1    3
+    XMP1  pfet_01v8 80  4    4
+    XMP2  pfet_01v8 80  4    4
+    XMRP  pfet_01v8 16  4    1
+    XMRPN nfet_01v8 8   2    1
+    XMRN  nfet_01v8 24  4    2
+    XMRNT pfet_01v8 8   2    1
+    XMRNP pfet_01v8 16  4    1
+    XS1N  nfet_01v8 1   0.15 1
+    XS1P  pfet_01v8 1   0.15 1
+    XS2N  nfet_01v8 1   0.15 1
+    XS2P  pfet_01v8 1   0.15 1
+    XS3N  nfet_01v8 1   0.15 1
+    XS3P  pfet_01v8 1   0.15 1
+    XS4N  nfet_01v8 1   0.15 1
+    XS4P  pfet_01v8 1   0.15 1
+    XS5N  nfet_01v8 1   0.15 1
+    XS5P  pfet_01v8 1   0.15 1
+    XS6N  nfet_01v8 1   0.15 1
+    XS6P  pfet_01v8 1   0.15 1
+    XS7N  nfet_01v8 1   0.15 1
+    XS7P  pfet_01v8 1   0.15 1
+    XS8N  nfet_01v8 1   0.15 1
+    XS8P  pfet_01v8 1   0.15 1
 }
 
 # MIM capacitors: instance, W, L (um)
@@ -441,10 +446,12 @@ proc draw_ota1 {} {
         XMS2 {foldn cmgate vss vss}
         XMC1 {outp vbnc foldp vss}
         XMC2 {outn vbnc foldn vss}
+        XMRN {cmref cmref vss vss}
+        XMRPN {vbpload vbn vss vss}
         XS1N {flyoutp phi2 vocm vss}
-        XS2N {flygatep phi2 vbn vss}
+        XS2N {flygatep phi2 cmref vss}
         XS3N {flyoutn phi2 vocm vss}
-        XS4N {flygaten phi2 vbn vss}
+        XS4N {flygaten phi2 cmref vss}
         XS5N {flyoutp phi1 outp vss}
         XS6N {flygatep phi1 cmfb vss}
         XS7N {flyoutn phi1 outn vss}
@@ -457,15 +464,18 @@ proc draw_ota1 {} {
     # pmos sources, cascodes and CMFB switches
     set items {}
     foreach {instance nets} {
-        XMP1 {topp vbp vdd vdd}
+        XMP1 {topp vbpload vdd vdd}
         XMT  {tail vbp vdd vdd}
-        XMP2 {topn vbp vdd vdd}
+        XMP2 {topn vbpload vdd vdd}
         XMC3 {outp vbpc topp vdd}
         XMC4 {outn vbpc topn vdd}
+        XMRP {vbpload vbpload vdd vdd}
+        XMRNP {cmref vbpload vdd vdd}
+        XMRNT {cmref vbp vdd vdd}
         XS1P {flyoutp phi2b vocm vdd}
-        XS2P {flygatep phi2b vbn vdd}
+        XS2P {flygatep phi2b cmref vdd}
         XS3P {flyoutn phi2b vocm vdd}
-        XS4P {flygaten phi2b vbn vdd}
+        XS4P {flygaten phi2b cmref vdd}
         XS5P {flyoutp phi1b outp vdd}
         XS6P {flygatep phi1b cmfb vdd}
         XS7P {flyoutn phi1b outn vdd}

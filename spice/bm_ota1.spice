@@ -7,18 +7,28 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 W=150 L=2 nf=1 ad=43.5 as=43.5 p
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 W=150 L=2 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; matched to M1
 
 * folding sinks
-XMS1 foldp cmgate vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 30/2: the W/L of 15/1 at four times the area, so its share of the offset halves
-XMS2 foldn cmgate vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; matched to MS1
-XMS3 foldp cmgate vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 30/2: as MS1. All four sinks take cmgate: with half of them on vbn the output common mode sat 48 to 52 mV off at ss_hot and sf_hot
-XMS4 foldn cmgate vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; matched to MS3
+XMS1 foldp cmgate vss vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; 60/4: the W/L of 30/2 at twice the length, which halves its offset share at the same Vdsat
+XMS2 foldn cmgate vss vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; matched to MS1
+XMS3 foldp cmgate vss vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; 60/4: as MS1. All four sinks take cmgate: with half of them on vbn the output common mode sat 48 to 52 mV off at ss_hot and sf_hot
+XMS4 foldn cmgate vss vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; matched to MS3
 
 * output cascodes
 XMC1 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 30/1: low Vdsat for output swing
 XMC2 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; matched to MC1
 XMC3 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 W=45 L=1 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58  ; 45/1: low Vdsat, keeps 66 dB at 1.17 V out
 XMC4 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 W=45 L=1 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58  ; matched to MC3
-XMP1 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 40/2: 19.5 uA per branch (tt, loop1 held point), twice the length of 20/1 for offset
-XMP2 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; matched to MP1
+XMP1 topp vbpload vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; 80/4: the W/L of 40/2 at twice the length for offset, 19.5 uA per branch
+XMP2 topn vbpload vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; matched to MP1
+
+* Load references
+* The loads take their gates from replicas at their own length and current density. On the L = 2
+* diodes of vbp and vbn the sources lost 8 % of their current, and the output common mode sat
+* cmfb - vbn away from vocm, since the CMFB recharges its flying capacitors to vbn.
+XMRP vbpload vbpload vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 16/4: a fifth of MP1 at its current density, 4 uA
+XMRPN vbpload vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 8/2: 4 uA, as the vbn diode
+XMRN cmref cmref vss vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 24/4: a tenth of the four sinks, fed a tenth of their current
+XMRNT cmref vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 8/2: a tenth of the tail
+XMRNP cmref vbpload vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 16/4: a tenth of both sources
 
 * common-mode sense caps
 XCC1 cmfb outp sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5  ; 150 fF sense, small against the load
@@ -31,12 +41,12 @@ XCF2 flygaten flyoutn sky130_fd_pr__cap_mim_m3_1 W=6 L=6  ; matched to CF1
 * recharge in phi2
 XS1N flyoutp phi2 vocm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
 XS1P flyoutp phi2b vocm vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS2N flygatep phi2 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS2P flygatep phi2b vbn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS2N flygatep phi2 cmref vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS2P flygatep phi2b cmref vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
 XS3N flyoutn phi2 vocm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
 XS3P flyoutn phi2b vocm vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS4N flygaten phi2 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
-XS4P flygaten phi2b vbn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS4N flygaten phi2 cmref vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
+XS4P flygaten phi2b cmref vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/0.15: little charge injection, settles in 50 ns
 
 * share in phi1
 * The flying capacitors share with the outputs in phase 1, while OTA1 only holds x1. Sharing in
