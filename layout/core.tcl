@@ -7,10 +7,10 @@ set ota1_sizes {
     XMT   pfet_01v8 80  2    4
     XM1   pfet_01v8 150 2    8
     XM2   pfet_01v8 150 2    8
-    XMS1  nfet_01v8 60  4    4
-    XMS2  nfet_01v8 60  4    4
-    XMS3  nfet_01v8 60  4    4
-    XMS4  nfet_01v8 60  4    4
+    XMS1  nfet_01v8 90  4    6
+    XMS2  nfet_01v8 90  4    6
+    XMS3  nfet_01v8 30  4    2
+    XMS4  nfet_01v8 30  4    2
     XMC1  nfet_01v8 30  1    2
     XMC2  nfet_01v8 30  1    2
     XMC3  pfet_01v8 45  1    3
@@ -440,10 +440,10 @@ proc draw_ota1 {} {
     # nmos sinks, cascodes and CMFB switches
     set items {}
     foreach {instance nets} {
-        XMS1 {foldp cmgate vss vss}
+        XMS1 {foldp cmref vss vss}
         XMS3 {foldp cmgate vss vss}
         XMS4 {foldn cmgate vss vss}
-        XMS2 {foldn cmgate vss vss}
+        XMS2 {foldn cmref vss vss}
         XMC1 {outp vbnc foldp vss}
         XMC2 {outn vbnc foldn vss}
         XMRN {cmref cmref vss vss}

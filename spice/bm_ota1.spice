@@ -7,10 +7,14 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 W=150 L=2 nf=1 ad=43.5 as=43.5 p
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 W=150 L=2 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; matched to M1
 
 * folding sinks
-XMS1 foldp cmgate vss vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; 60/4: the W/L of 30/2 at twice the length, which halves its offset share at the same Vdsat
-XMS2 foldn cmgate vss vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; matched to MS1
-XMS3 foldp cmgate vss vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; 60/4: as MS1. All four sinks take cmgate: with half of them on vbn the output common mode sat 48 to 52 mV off at ss_hot and sf_hot
-XMS4 foldn cmgate vss vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; matched to MS3
+* Each side has 120/4 of sink, the W/L of 60/2 at twice the length, which halves its offset share at
+* the same Vdsat. Three quarters of it sit on the sink replica's line and a quarter on the CMFB gate.
+* With all of it on the CMFB gate that node carried 5.4 pF, and from the operating point of the stage
+* 1 fixture the output common mode took more than 20 cycles to reach vocm (tt).
+XMS1 foldp cmref vss vss sky130_fd_pr__nfet_01v8 W=90 L=4 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58  ; 90/4: three quarters of the side's sink, on the replica line
+XMS2 foldn cmref vss vss sky130_fd_pr__nfet_01v8 W=90 L=4 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58  ; matched to MS1
+XMS3 foldp cmgate vss vss sky130_fd_pr__nfet_01v8 W=30 L=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 30/4: the quarter on the CMFB gate, 1.4 pF there as with the 30/2 sinks before
+XMS4 foldn cmgate vss vss sky130_fd_pr__nfet_01v8 W=30 L=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; matched to MS3
 
 * output cascodes
 XMC1 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 30/1: low Vdsat for output swing
@@ -22,11 +26,12 @@ XMP2 topn vbpload vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=4 nf=1 ad=23.2 as=23.2 
 
 * Load references
 * The loads take their gates from replicas at their own length and current density. On the L = 2
-* diodes of vbp and vbn the sources lost 8 % of their current, and the output common mode sat
-* cmfb - vbn away from vocm, since the CMFB recharges its flying capacitors to vbn.
+* diodes of vbp and vbn the sources lost 8 % of their current. The CMFB recharges its flying
+* capacitors to cmref, and the output common mode settles cmfb - cmref away from vocm, so cmref
+* must sit where the sinks need their gate.
 XMRP vbpload vbpload vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 16/4: a fifth of MP1 at its current density, 4 uA
 XMRPN vbpload vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 8/2: 4 uA, as the vbn diode
-XMRN cmref cmref vss vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 24/4: a tenth of the four sinks, fed a tenth of their current
+XMRN cmref cmref vss vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 24/4: a tenth of the sink width, fed a tenth of the sink current
 XMRNT cmref vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 8/2: a tenth of the tail
 XMRNP cmref vbpload vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 16/4: a tenth of both sources
 
