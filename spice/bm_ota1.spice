@@ -25,10 +25,10 @@ XMP1 topp vbpload vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=4 nf=1 ad=23.2 as=23.2 
 XMP2 topn vbpload vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; matched to MP1
 
 * Load references
-* The loads take their gates from replicas at their own length and current density. On the L = 2
-* diodes of vbp and vbn the sources lost 8 % of their current. The CMFB recharges its flying
-* capacitors to cmref, and the output common mode settles cmfb - cmref away from vocm, so cmref
-* must sit where the sinks need their gate.
+* The loads take their gates from replicas at their own length and current density, because an L = 4
+* device on the L = 2 diodes of vbp and vbn does not carry its W/L share of the diode current. The
+* CMFB recharges its flying capacitors to cmref, and the output common mode settles cmfb - cmref
+* away from vocm, so cmref must sit where the sinks need their gate.
 XMRP vbpload vbpload vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 16/4: a fifth of MP1 at its current density, 4 uA
 XMRPN vbpload vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 8/2: 4 uA, as the vbn diode
 XMRN cmref cmref vss vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 24/4: a tenth of the sink width, fed a tenth of the sink current
