@@ -431,13 +431,13 @@ proc device {table instance nets} {
 # ---------------------------------------------------------------- bm_ota1
 
 proc draw_ota1 {} {
-    global ota1_sizes ota1_caps row_right row_half pitch_track
+    global ota1_sizes ota1_caps row_right row_half pitch_track group_gap
 
     reset_cell
     cellname create bm_ota1
     load bm_ota1
 
-    # nmos sinks, cascodes and CMFB switches
+    # nmos sinks, cascodes and load references
     set items {}
     foreach {instance nets} {
         XMS1 {foldp cmref vss vss}
@@ -448,6 +448,17 @@ proc draw_ota1 {} {
         XMC2 {outn vbnc foldn vss}
         XMRN {cmref cmref vss vss}
         XMRPN {vbpload vbn vss vss}
+    } {
+        lappend items [device $ota1_sizes $instance $nets]
+    }
+    place_group $items
+
+    # The CMFB switches of both types sit together under their capacitors, so the flying-capacitor
+    # and cmfb tracks stay short. Long, their couplings to the outputs and to each other made the
+    # sensed common mode follow x1 by 4 % on the extracted cell.
+    set switches_left [expr {$row_right + $group_gap}]
+    set items {}
+    foreach {instance nets} {
         XS1N {flyoutp phi2 vocm vss}
         XS2N {flygatep phi2 cmref vss}
         XS3N {flyoutn phi2 vocm vss}
@@ -460,8 +471,22 @@ proc draw_ota1 {} {
         lappend items [device $ota1_sizes $instance $nets]
     }
     place_group $items
+    set items {}
+    foreach {instance nets} {
+        XS1P {flyoutp phi2b vocm vdd}
+        XS2P {flygatep phi2b cmref vdd}
+        XS3P {flyoutn phi2b vocm vdd}
+        XS4P {flygaten phi2b cmref vdd}
+        XS5P {flyoutp phi1b outp vdd}
+        XS6P {flygatep phi1b cmfb vdd}
+        XS7P {flyoutn phi1b outn vdd}
+        XS8P {flygaten phi1b cmfb vdd}
+    } {
+        lappend items [device $ota1_sizes $instance $nets]
+    }
+    place_group $items
 
-    # pmos sources, cascodes and CMFB switches
+    # pmos sources, cascodes and load references
     set items {}
     foreach {instance nets} {
         XMP1 {topp vbpload vdd vdd}
@@ -472,14 +497,6 @@ proc draw_ota1 {} {
         XMRP {vbpload vbpload vdd vdd}
         XMRNP {cmref vbpload vdd vdd}
         XMRNT {cmref vbp vdd vdd}
-        XS1P {flyoutp phi2b vocm vdd}
-        XS2P {flygatep phi2b cmref vdd}
-        XS3P {flyoutn phi2b vocm vdd}
-        XS4P {flygaten phi2b cmref vdd}
-        XS5P {flyoutp phi1b outp vdd}
-        XS6P {flygatep phi1b cmfb vdd}
-        XS7P {flyoutn phi1b outn vdd}
-        XS8P {flygaten phi1b cmfb vdd}
     } {
         lappend items [device $ota1_sizes $instance $nets]
     }
@@ -503,8 +520,8 @@ proc draw_ota1 {} {
     lappend items $dummy
     place_group $items
 
-    # CMFB capacitors above the top channel
-    set x 4.0
+    # CMFB capacitors above the top channel, over the switches
+    set x $switches_left
     set top_tracks [expr {[llength [track_nets top]] + 4}]
     set cap_bottom [expr {$row_half + 1.5 + $top_tracks * $pitch_track + 2.0}]
     foreach {instance top bottom} {
