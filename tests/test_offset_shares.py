@@ -55,7 +55,7 @@ class KnownAnswer(unittest.TestCase):
         for _, _, names in offset_shares.GROUPS:
             for name in names:
                 self.assertIn(name, devices)
-        self.assertEqual((devices["XMS1"]["w"], devices["XMS1"]["l"]), (30, 2))
+        self.assertEqual((devices["XMS1"]["w"], devices["XMS1"]["l"]), (90, 4))
         self.assertEqual(devices["XMC1"]["source"], "foldp")
 
 
