@@ -968,3 +968,127 @@ latches, as the ``rsts`` check shows.
 At reltol 1e-7 (``make tolerance``, ``doc/records/linearity_tolerance.txt``) the bench reads 4.71,
 5.32, 5.68 and 6.26 uV at tt, ss_hot, ss_cold and ff_cold, against 4.60, 5.27, 6.07 and 6.88 uV at
 its own 1e-6 (clean-clone run E of the README), so no corner moves by more than 0.62 uV.
+
+Offset, fourth attempt
+----------------------
+
+The OTA1 loads now run at twice the length with the W/L they had. The sources are 80/4, and each
+side has 120/4 of sink, so every load keeps its current density and its Vdsat while its Vt sigma
+halves. ``make offsetshares`` computes 0.747 mV in all: 0.478 mV from the pair, 0.472 mV from the
+sinks and 0.326 mV from the sources (loop1 held point, tt, schematic), against 1.231 mV before.
+
+Each side's sink is split into 90/4 on ``cmref`` and 30/4 on the CMFB gate. For a given total width
+at one length and current density, the sum of (gm sigma_Vt)^2 over the parts goes with the total
+width, so the split does not move the offset share.
+
+Load references
+~~~~~~~~~~~~~~~
+
+An L = 4 device on the L = 2 diodes of ``vbp`` and ``vbn`` does not carry its W/L share of the diode
+current, and moving those diodes to L = 4 would move every other mirror on them (the OTA1 tail,
+OTA2, the comparator tail and the ``vicm`` replica). The OTA1 loads therefore get references of
+their own inside ``bm_ota1``, at their length and current density, and ``vbp`` and ``vbn`` are
+unchanged.
+
+======  ==========  ===================================  ==========================
+Device  Size (um)   Connection                           Current
+======  ==========  ===================================  ==========================
+XMRP    16/4 PMOS   diode on ``vbpload``, the source     4 uA, a fifth of a source
+                    gate line
+XMRPN   8/2 NMOS    gate on ``vbn``, feeds XMRP          4 uA
+XMRN    24/4 NMOS   diode on ``cmref``                   a tenth of the sink current
+XMRNT   8/2 PMOS    gate on ``vbp``, feeds XMRN          a tenth of the tail
+XMRNP   16/4 PMOS   gate on ``vbpload``, feeds XMRN      a tenth of both sources
+======  ==========  ===================================  ==========================
+
+The CMFB charges its flying capacitors to ``vocm`` minus a reference in phase 2 and puts them
+across the sense capacitors in phase 1. At equilibrium no charge moves, so the output common mode
+settles at ``vocm`` plus the difference between the CMFB gate and that reference, whatever the loop
+gain. With ``vbn`` as the reference, that difference was the gap between the gate voltage of the
+sinks (0.647 uA per um of W at L = 2) and that of the ``vbn`` diode (0.50 uA per um). The reference
+is now ``cmref``, the gate of the sink replica, and three quarters of the sinks take it too, so the
+CMFB gate only trims what the replica misses.
+
+We first put all four sinks, at 60/4, on the CMFB gate, which then held about 5.4 pF against 0.3 pF
+of sense capacitors. The stage 1 fixture starts from an operating point with the OTA1 outputs near
+0.02 V and the CMFB gate at 0.88 V, and the flying capacitors pulled the gate down by only about
+20 mV a cycle. At the end of cycle 17, one cycle after the release, the x1 common mode still sat
+at 0.19 V against a ``vocm`` of 0.9 V, so the settling_swing bench measured its packets with the
+common mode 0.55 V low (deck of the settling_swing run at tt, schematic, rerun by hand with the
+common mode printed every cycle). With half of the sink width on ``cmref`` the common mode reached
+0.876 V at the end of cycle 17, and with a quarter on the CMFB gate 0.903 V, within 10 mV of
+``vocm`` from the end of cycle 14 on. That quarter has the gate area of the four 30/2 sinks
+before, about 1.4 pF.
+
+Common-mode error of the loop benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+loop1 and loop2 print ``ota1_cm_error_mv`` and ``ota2_cm_error_mv``, the output common mode against
+``vocm`` at the ends of the phase 2 of cycles 9 to 12, the value of largest magnitude with its sign.
+In these benches x1 moves by one packet a cycle from the release on and reaches -1.64 V at the held
+point, where the output cascodes have left saturation, so only the four ends within +/-0.6 V count.
+Over the same ends the circuit before the change read 34.3 mV at tt (loop1 deck, schematic, by
+hand).
+
+The first drawing of the resized cell kept the CMFB switches at the right end of each device group
+and the CMFB capacitors at the left end of the cell, so the flying-capacitor tracks and ``cmfb`` ran
+along most of the longer row. On the extracted cell the error read 25.2, 23.5, 27.6 and 29.0 mV at
+tt, ss_hot, ss_cold and ff_cold (loop1), and at tt it grew by about 6 mV with every 143 mV packet
+of x1, while the schematic trace stayed flat. The couplings of those tracks were unequal: ``cmfb``
+to ``outn`` 19.4 fF against 8.7 fF to ``outp``, ``flygaten`` to ``flyoutn`` 17.4 fF against 7.3 fF
+from ``flygatep`` to ``flyoutp``, and 13.2 fF across from ``flygatep`` to ``flyoutn``, against 150 fF
+sense and 75 fF flying capacitors. Both switch groups now sit together under their capacitors, and
+the same couplings are 10.0 and 7.6 fF, 6.6 and 4.6 fF, and 2.6 fF (extraction of
+``signoff run signoff/core.toml``). The cell is 20437 um2 with 1184 fF of wiring capacitance, DRC
+clean and LVS matched.
+
+Figures
+~~~~~~~
+
+Over 30 mismatch samples at tt the offset reads 0.612 mV sigma against the 1.0 mV row, and 0.992 mV
+before the change (offset bench, ``signoff sim`` with ``--samples 30``, extracted core of the first
+drawing above; the later drawing moved only CMFB switches and wiring). The computed 0.747 mV lies
+within the 13 % uncertainty of a 30-sample sigma. The x1 common mode lies at most 13.9 mV from
+``vocm`` where the first drift window starts (row ``offset_start_cm``, 100 mV), and no sample shows
+a stray ``rsts`` edge.
+
+The rows touched by the change, from ``signoff sim`` at each corner on the extracted core of the
+final drawing unless noted:
+
+======================================  =======  =======  =======  =======  ==========
+Figure (bench)                          tt       ss_hot   ss_cold  ff_cold  Row
+======================================  =======  =======  =======  =======  ==========
+OTA1 output common-mode error (loop1)   11.2 mV  10.8 mV  15.0 mV  14.4 mV  none yet
+OTA1 phase margin (loop1)               83.0     85.5     83.8     80.7     55 deg min
+OTA1 common-mode phase margin (loop1)   93.0     92.4     92.4     93.4     45 deg min
+OTA1 tail margin (loop1)                137 mV   179 mV   136 mV   121 mV   50 mV min
+OTA2 output common-mode error (loop2)   43.1 mV  39.0 mV  45.3 mV  48.0 mV  none yet
+OTA1 gain at x1 = +/-0.6 V              79.3 dB  73.5 dB  80.6 dB  80.8 dB  66 dB min
+(ota1_swing, first drawing)
+Sampled-charge nonlinearity             4.85 uV  5.54 uV  LIN_SC   LIN_FC   30 uV max
+(linearity)
+======================================  =======  =======  =======  =======  ==========
+
+The common-mode crossover fell from 10.8 MHz (tt, schematic, before) to 2.0 to 2.5 MHz, with the same gate area on
+the CMFB node as before but a quarter of the sink gm behind it, and the margin stays above 92
+degrees. On the schematic, loop1 reads 4.1, -7.5 and 6.8 mV of common-mode error at tt, ss_hot and
+ss_cold, so the 10 to 15 mV of the extracted cell are still mostly wiring. OTA2 keeps ``vbn`` as
+its CMFB reference and reads the error that OTA1 had. On the schematic, ``ota1_swing`` reads 79.5,
+73.7 and 80.7 dB and ``settling_swing`` at most 0.00016, 0.00058 and 0.00012 % at tt, ss_hot and
+ss_cold.
+
+Stretch row
+~~~~~~~~~~~
+
+The stretch row asks 0.5 mV, and the pair alone computes to 0.478 mV, so the loads cannot reach it
+on their own. A pair of twice the area (600 um2 a device) with the loads at four times their former
+length computes to 0.44 mV by the method of the share table, taking the pair's gm as unchanged.
+That is 12 % under the row, within the 13 % uncertainty of a sigma from 30 samples. It costs twice
+the pair capacitance on the summing nodes, which lowers the feedback factor in phase 2 and slows
+the settling, four times the load area again, and about 20 pF of sink gate, whose quarter on the
+CMFB gate alone would be the 5 pF that held the start back above. Chopping OTA1 at its input and
+output instead moves its offset out of the band, together with the flicker noise of the sinks, and
+leaves the mismatch of the chopper switches' charge injection, which the dummy switches and the
+matched clock pairs already address for the sampling switches of ``bm_sc1``. It needs two more
+switch sets inside the first integrator's loop and their clock lines, each with its skew. We would
+take chopping for the stretch row rather than a larger pair.
