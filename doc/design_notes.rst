@@ -1055,27 +1055,33 @@ a stray ``rsts`` edge.
 The rows touched by the change, from ``signoff sim`` at each corner on the extracted core of the
 final drawing unless noted:
 
-======================================  =======  =======  =======  =======  ==========
-Figure (bench)                          tt       ss_hot   ss_cold  ff_cold  Row
-======================================  =======  =======  =======  =======  ==========
-OTA1 output common-mode error (loop1)   11.2 mV  10.8 mV  15.0 mV  14.4 mV  none yet
-OTA1 phase margin (loop1)               83.0     85.5     83.8     80.7     55 deg min
-OTA1 common-mode phase margin (loop1)   93.0     92.4     92.4     93.4     45 deg min
-OTA1 tail margin (loop1)                137 mV   179 mV   136 mV   121 mV   50 mV min
-OTA2 output common-mode error (loop2)   43.1 mV  39.0 mV  45.3 mV  48.0 mV  none yet
-OTA1 gain at x1 = +/-0.6 V              79.3 dB  73.5 dB  80.6 dB  80.8 dB  66 dB min
-(ota1_swing, first drawing)
-Sampled-charge nonlinearity             4.85 uV  5.54 uV  LIN_SC   LIN_FC   30 uV max
-(linearity)
-======================================  =======  =======  =======  =======  ==========
+======================================================  ========  ========  ========  ========  ==========
+Figure (bench)                                          tt        ss_hot    ss_cold   ff_cold   Row
+======================================================  ========  ========  ========  ========  ==========
+OTA1 output common-mode error (loop1)                   11.2 mV   10.8 mV   15.0 mV   14.4 mV   none yet
+OTA1 phase margin (loop1)                               83.0 deg  85.5 deg  83.8 deg  80.7 deg  55 deg min
+OTA1 common-mode phase margin (loop1)                   93.0 deg  92.4 deg  92.4 deg  93.4 deg  45 deg min
+OTA1 tail margin (loop1)                                137 mV    179 mV    136 mV    121 mV    50 mV min
+OTA2 output common-mode error (loop2)                   43.1 mV   39.0 mV   45.3 mV   48.0 mV   none yet
+OTA1 gain at x1 = +/-0.6 V (ota1_swing, first drawing)  79.3 dB   73.5 dB   80.6 dB   80.8 dB   66 dB min
+Sampled-charge nonlinearity (linearity)                 4.85 uV   5.54 uV   5.52 uV   not run   30 uV max
+Settling residual (settling)                            0.0002 %  0.0019 %  not run   not run   0.05 % max
+Lowest summing node (settling)                          0.066 V   -0.036 V  not run   not run   -0.25 V min
+Settling residual on the swing (settling_swing)         0.0006 %  0.0021 %  not run   not run   0.05 % max
+======================================================  ========  ========  ========  ========  ==========
 
-The common-mode crossover fell from 10.8 MHz (tt, schematic, before) to 2.0 to 2.5 MHz, with the same gate area on
-the CMFB node as before but a quarter of the sink gm behind it, and the margin stays above 92
-degrees. On the schematic, loop1 reads 4.1, -7.5 and 6.8 mV of common-mode error at tt, ss_hot and
-ss_cold, so the 10 to 15 mV of the extracted cell are still mostly wiring. OTA2 keeps ``vbn`` as
-its CMFB reference and reads the error that OTA1 had. On the schematic, ``ota1_swing`` reads 79.5,
-73.7 and 80.7 dB and ``settling_swing`` at most 0.00016, 0.00058 and 0.00012 % at tt, ss_hot and
-ss_cold.
+The common-mode crossover fell from 10.8 MHz (tt, schematic, before) to 2.0 to 2.5 MHz, with the
+same gate area on the CMFB node as before but a quarter of the sink gm behind it, and the margin
+stays above 92 degrees. On the schematic, loop1 reads 4.1, -7.5 and 6.8 mV of common-mode error at
+tt, ss_hot and ss_cold, so the 10 to 15 mV of the extracted cell are still mostly wiring. OTA2
+keeps ``vbn`` as its CMFB reference and reads the error that OTA1 had. On the schematic,
+``ota1_swing`` reads 79.5, 73.7 and 80.7 dB and ``settling_swing`` at most 0.00016, 0.00058 and
+0.00012 % at tt, ss_hot and ss_cold.
+
+The start-up, power and noise benches have not been run on the resized cell, nor the settling
+benches at ss_cold and ff_cold and the linearity bench at ff_cold. One start-up run on the first
+drawing at ss_hot read 3.3 mV for OTA1 and 16.3 mV for OTA2 against 50 mV. The load references
+draw about 12 uA more from the supply.
 
 Stretch row
 ~~~~~~~~~~~
