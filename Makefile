@@ -168,7 +168,7 @@ plainswitch:
 SNDR_RUN := build/sndr
 SNDR_MODEL := build/sndr_model
 SNDR_RECORD ?= 262144
-WORST_CORNER ?= ss_hot
+WORST_CORNER ?= ff_cold
 PARAMS_TT ?= $(SNDR_RUN)/spec/model/tt_full_1/params.txt
 PARAMS_WORST ?= $(SNDR_RUN)/spec/model/$(WORST_CORNER)_full_1/params.txt
 

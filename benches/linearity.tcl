@@ -92,7 +92,7 @@ foreach {node name} [concat $held {vocm vocm rsts rsts_low}] {
 }
 
 # The settled run must hold the start that the integrations assume: rsts high throughout, x1 shorted
-# and its common mode at the clocked value. The clocked OTA1 output common mode lies 23 to 54 mV from
+# and its common mode at the clocked value. The clocked OTA1 output common mode lies 11 to 15 mV from
 # vocm over the corners (loop1), so 100 mV passes the circuit's own error and refuses a start from a
 # rail, as a failed operating point or a stuck common-mode loop gives.
 if {$settled(rsts_low) < $vdd / 2} {

@@ -127,7 +127,7 @@ the testbench's transistor bitstream again.
 
 `make sndr` runs the real-number model (`model/bm_modulator.sv`, in Verilator) over 2^18 cycles a
 run, at amplitudes from -60 to -1 dBFS near 250 Hz and at the peak near 2 kHz, at tt and at the worst
-corner (`WORST_CORNER`, ss_hot unless given), with and without the 1/f term. It also sweeps g at tt
+corner (`WORST_CORNER`, ff_cold unless given), with and without the 1/f term. It also sweeps g at tt
 and checks that the noise-free model toggles at zero input. It records the figures in
 `doc/records/sndr.txt` and draws `doc/sndr_amplitude.png` and `doc/model_spectrum.png`
 (matplotlib, installed by the rule when missing). It takes the parameter files of the model bench's
