@@ -169,8 +169,8 @@ SNDR_RUN := build/sndr
 SNDR_MODEL := build/sndr_model
 SNDR_RECORD ?= 262144
 WORST_CORNER ?= ff_cold
-PARAMS_TT ?= $(SNDR_RUN)/spec/model/tt_full_1/params.txt
-PARAMS_WORST ?= $(SNDR_RUN)/spec/model/$(WORST_CORNER)_full_1/params.txt
+PARAMS_TT ?= $(SNDR_RUN)/spec/model/tt_full_1.0/params.txt
+PARAMS_WORST ?= $(SNDR_RUN)/spec/model/$(WORST_CORNER)_full_1.0/params.txt
 
 sndr: $(PARAMS_TT) $(PARAMS_WORST)
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
@@ -187,7 +187,7 @@ sndr: $(PARAMS_TT) $(PARAMS_WORST)
 	} > $(SNDR_MODEL)/sndr.txt
 	mv $(SNDR_MODEL)/sndr.txt $(RECORDS)/sndr.txt
 
-$(SNDR_RUN)/spec/model/tt_full_1/params.txt $(SNDR_RUN)/spec/model/$(WORST_CORNER)_full_1/params.txt &: $(CORE_GDS)
+$(SNDR_RUN)/spec/model/tt_full_1.0/params.txt $(SNDR_RUN)/spec/model/$(WORST_CORNER)_full_1.0/params.txt &: $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,$(WORST_CORNER) --at full=1 --out $(SNDR_RUN)
 
 # sinc3 decimator: its testbench in Icarus and Verilator, then the stock flow on sky130hd (about 6 minutes)

@@ -85,6 +85,30 @@ The linearity decks printed no CPU in run E, because they called no ``rusage``; 
 fault check reran the resonator bench at the four corners on the planted copy for another 2512 s.
 The decimator's testbench takes about 24 s of CPU.
 
+Run I
+-----
+
+The clean-clone ``bash .ci/run`` of commit 2a0a809 (run I, empty HOME), the first with the
+real-number model, the OTA1 load resize and the fault on the model's row, started at 17:36 and
+ended at END_TIME, with up to three other simulations beside it for its first 60 minutes (the
+model bench with its full parameter set at tt and ff_cold and ``make sndr``). Its spec check ran
+from 17:38 to about 19:34 and printed 51828 s of CPU (``python3 -m measure.budget``), with 25355 s
+for the twelve DC runs (2281 s the longest, ff_cold), 8306 s for the 30 offset samples, 4685 s for
+the sine and 621 s for the model's runs beside it, and 2258 s for the four model benches. The
+whole-modulator runs needed the same Newton iterations as before the resize (539490 against
+543219 for the DC run at 0.5 FS and tt) but about one and a half times the seconds, so most of the
+rise is the load of this machine, which the extra runs raised to 9 to 12 processes on 8 cores, and
+the larger extracted OTA1 (82 devices and 207 capacitors against 64 and 197) adds a little; the
+split between the two was not measured. It ended red on three rows that the resize made miss
+(design notes, "Wrong decisions after the OTA1 load resize"), which then went on the pending list.
+
+The model's own CPU, from ``time`` around ``signoff sim``: the model bench (lean set) about 7.5
+CPU-minutes a corner under load, of which the resonator deck is three quarters, against the 4 of the
+budget; the full parameter set about 31 CPU-minutes at tt; the agreement runs' block runs and model
+a few seconds each (OTA gain decks and Icarus); the tone bench's model share the same as one model
+bench. So the model adds about 30 CPU-minutes to the spec check and 30 more to the fault check,
+where ``sinks_short`` runs the model bench at the four corners beside ``resonator_straight``.
+
 Against the targets
 -------------------
 

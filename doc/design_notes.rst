@@ -1090,8 +1090,15 @@ bm_ota2), g from the resonator deck with 16-cycle windows, and the thermal and 1
 noise deck. That set costs about 7.5 CPU-minutes at tt under load, of which the resonator is about
 three quarters. The settling error, the injection nonlinearity (a cubic fitted to the nine steps of
 the linearity deck at reltol 1e-5) and the offset (the offset deck at the nominal point) take about
-15 CPU-minutes more and move the SNDR by less than its noise, so the model bench leaves them at
-their ideal values and says so in its output, and ``make sndr`` takes them (``--at full=1``). The
+24 CPU-minutes more (31.4 in all at tt, under load) and move the SNDR by less than its noise, so
+the model bench leaves them at their ideal values and says so in its output, and
+``--at full=1`` takes them. On the final circuit at tt the full set read a settling error of
+1.9e-6, p2 = -6.4e-6, p3 = -1.7e-5 and an offset of -2.2e-5 FS (-0.022 mV, beside the -0.021 mV
+that the transistor sine gave), and a peak SNDR of 85.89 dB against 85.92 dB with the lean set
+(2^16 points, the same seed; run by hand through ``benches/blocks.tcl`` with the header and netlist
+of the tt model run, because ``signoff sim`` stopped it at its 30-minute limit while the clean-clone
+run shared the machine). ``make sndr`` this time took the lean parameter files of the four-corner
+run below. The
 agreement runs take the OTA gains alone: in the noise-free model a 256-cycle mean from reset moves
 by at most 2/256 between g = 0 and 0.0008 and between OTA gains of 50 and 75 dB, a third of the
 6/256 row, while a resonator run would add a quarter to each DC run.
@@ -1109,6 +1116,22 @@ it (2^16 points, ``signoff sim``, lean set, extracted core before the OTA1 load 
 gains move it little: in the model, OTA2 at 50, 40, 30 and 20 dB gives 84.6, 84.5, 83.2 and 77.5 dB
 and OTA1 at 50 to 30 dB stays within 84.6 to 85.0 dB, so the row rests on the noise of the first
 integrator, of which the 1/f part of the OTA1 loads is the largest share.
+
+With the OTA1 loads at twice their length (Offset, fourth attempt) the model bench read, at the
+four corners (``signoff sim``, lean set, extracted core of the final drawing):
+
+=========  ==========  ==========  =========  ==================  ============  =================
+Corner     OTA1 gain   OTA2 gain   g          1/f at 1 Hz         Peak SNDR     Without 1/f
+=========  ==========  ==========  =========  ==================  ============  =================
+tt         79.8 dB     74.7 dB     0.000342   3.90 uV/sqrt(Hz)    85.9 dB       86.2 dB
+ss_hot     76.8 dB     72.2 dB     0.000397   4.14 uV/sqrt(Hz)    85.9 dB       86.1 dB
+ss_cold    82.0 dB     76.0 dB     0.000398   3.54 uV/sqrt(Hz)    86.3 dB       86.9 dB
+ff_cold    82.3 dB     76.6 dB     0.000286   3.56 uV/sqrt(Hz)    85.8 dB       86.7 dB
+=========  ==========  ==========  =========  ==================  ============  =================
+
+The 1/f density at tt fell from 7.23 to 3.90 uV/sqrt(Hz), and the 1/f term now costs 0.2 to 0.9 dB
+where it cost 2.5 dB. Across seeds of the noise the peak moves by about 0.6 dB, so the four corners
+are alike within that, and the row is met by 1.8 dB at its worst corner.
 =======
 Offset, fourth attempt
 ----------------------
@@ -1189,7 +1212,12 @@ Figures
 Over 30 mismatch samples at tt the offset reads 0.612 mV sigma against the 1.0 mV row, and 0.992 mV
 before the change (offset bench, ``signoff sim`` with ``--samples 30``, extracted core of the first
 drawing above; the later drawing moved only CMFB switches and wiring). The computed 0.747 mV lies
-within the 13 % uncertainty of a 30-sample sigma. The x1 common mode lies at most 13.9 mV from
+within the 13 % uncertainty of a 30-sample sigma. On the final drawing the clean-clone run of
+2a0a809 (run I) read 0.808 mV over the 30 samples of the row. Sample by sample the two runs do not
+follow each other (sample 2 reads -0.256 mV on the first drawing and -1.902 mV on the final one),
+so each sample drew other mismatch values, most likely because the redraw renumbered the extracted
+devices, and the two figures are two estimates of the same sigma. Their spread is larger than the 13 % of one
+estimate, so the offset is best put at 0.6 to 0.8 mV; the row is met by 19 % in run I. The x1 common mode lies at most 13.9 mV from
 ``vocm`` where the first drift window starts (row ``offset_start_cm``, 100 mV), and no sample shows
 a stray ``rsts`` edge.
 
@@ -1239,3 +1267,50 @@ leaves the mismatch of the chopper switches' charge injection, which the dummy s
 matched clock pairs already address for the sampling switches of ``bm_sc1``. It needs two more
 switch sets inside the first integrator's loop and their clock lines, each with its skew. We would
 take chopping for the stretch row rather than a larger pair.
+
+Model against the transistors
+-----------------------------
+
+The tone bench runs the sine through the transistors and, in a second process beside it, the
+model's block runs at tt and the model on the same stimulus (8 reset cycles, 640 cycles of 0.5 FS
+at 2 kHz with phase 0 at the release), both through ``measure/tone.py``. Before the OTA1 load
+resize the transistors read 0.2475 mVrms of residual and the model 0.2930 mVrms, a gap of
+0.045 mVrms against the 0.1 mVrms of the row ``tone_model_gap`` (``signoff sim`` of the tone bench
+at tt, extracted core, 63 minutes under load). The model's second and third harmonics (0.028 and
+0.078 mV) lie beside the transistors' (0.024 and 0.088 mV), so both are mostly the shaped
+quantisation noise of a 640-cycle record rather than distortion.
+
+One DC run at 0.5 FS and tt (``signoff sim`` of agree, same circuit) gave the same 256-cycle mean
+for both, 0.49219 FS; the figure ``mean_gap`` is their difference as printed, so its resolution is
+1e-6 FS. A first try of the agreement runs failed because their header carries ``.param dc`` for
+the DC input, and the OTA gain deck wrote its sources as ``dc 0 ac 0.5``, which ngspice read with
+the parameter's value; the deck now gives the DC value without the keyword.
+
+The OTA gain deck holds its output common mode with a fixed current into the CMFB gate, not at
+``vocm``, and with the resized loads it settles 0.10 to 0.17 V above VDD/2 at ss_hot and ss_cold.
+A first check that refused more than 0.1 V from VDD/2 stopped the model bench there; it now refuses
+an output in the outer quarters of the supply, where a stage would be railed.
+
+The planted fault ``sinks_short`` draws the OTA1 sinks and their replica at L = 1 um with the same
+W/L, in the schematic and the layout alike, so LVS matches (``signoff run signoff/core.toml`` on
+the patched copy: SIGNOFF PASS). The model bench at ss_hot then reads a 1/f density of 14.5
+uV/sqrt(Hz) against 4.1, and a peak SNDR of 81.0 dB against 85.9 dB, so the row catches it.
+
+Wrong decisions after the OTA1 load resize
+------------------------------------------
+
+The clean-clone run of 2a0a809 (run I), the first whole-modulator runs on the resized OTA1, found
+one decision against x2 in the sine at tt (cycle 536 decided low with x2 at +6.6 mV at the
+comparator clock edge) and one in the DC run at 0.5 FS and tt (cycle 120 decided high at -6.2 mV);
+the other eleven DC runs decided none. On the circuit before the resize the sine and every DC run
+decided none (runs E and H, and the sine and the 0.5 FS DC run at tt of this work). The sine's
+residual rose from 0.2475 to 0.398 mVrms and its offset from 0.013 to 0.113 mV with that one
+decision, and the gap to the model (0.288 mVrms) to 0.109 mVrms, over the 0.1 mVrms of its row.
+
+The comparator bench decides inputs down to 10 uV right with steps of at most 0.5 ns, and 6 mV is
+far above anything it misses, so the suspects are the solver setting of the whole-modulator decks
+(default tolerances with device bypass, which W5 showed can flip a decision when loosened) and an
+x2 that is still moving at the comparator clock edge, which the check reads at the edge itself. The
+cause was not traced in this work: it needs a rerun of the two cycles with short steps and without
+bypass, and x2 read through the evaluation. The three rows stand on the pending list until then.
+The DC means were not moved by it (0.0078 FS at most, the same as before).

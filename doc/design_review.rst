@@ -234,8 +234,7 @@ Review of the drawn core
 
 The drawn and extracted first integrator was read again cell by cell and bench by bench, with short
 runs of the stage 1 fixture from its rails and a profile of the whole modulator's CPU. Each case
-below failed, or could fail, as built. The offset resize (W3's next attempt) and the common-mode
-reference of OTA1 (W4) come with the model and are on the pending list.
+below failed, or could fail, as built.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +267,7 @@ reference of OTA1 (W4) come with the model and are on the pending list.
      - serious
      - The bench fails when ``rsts`` falls in the settling run, when x1p and x1n settle or start
        more than 1 mV apart, when the settled x1 common mode lies more than 100 mV from ``vocm``
-       (the clocked error is 23 to 54 mV over the corners), when a log shows a transient operating
+       (the clocked error was 23 to 54 mV over the corners, 11 to 15 mV since W4), when a log shows a transient operating
        point, and when ``rsts`` switches anywhere but at the release and the assertion it asks for.
      - ``linearity`` at every corner; the record at reltol 1e-7 in
        ``doc/records/linearity_tolerance.txt``.
@@ -277,8 +276,19 @@ reference of OTA1 (W4) come with the model and are on the pending list.
        0.64 mV and the pair 0.48 mV.
      - serious
      - The table is in the design notes (Offset shares of the OTA1 loads), made by
-       ``make offsetshares``. The resize is the next attempt at the row.
-     - ``offset`` (row ``offset_sigma``, now met by under 1 % with the accurate fixture setting).
+       ``make offsetshares``. The loads went to twice their length at the same W/L (sinks 120/4 a
+       side, sources 80/4) with bias references of their own, and the offset fell to 0.612 mV over
+       30 samples (Offset, fourth attempt).
+     - ``offset`` (row ``offset_sigma``).
+   * - W4
+     - With the switched-capacitor CMFB the OTA1 output common-mode error is cmfb - vbn at
+       equilibrium, with no loop gain: the sinks ran at 0.647 uA/um and the vbn diode at
+       0.50 uA/um, 28 mV clocked at tt.
+     - moderate
+     - A replica of the sinks at their length and current density is the CMFB reference of OTA1:
+       10.8 to 15.0 mV clocked over the corners (loop1, extracted core). OTA2 keeps vbn and reads
+       39.0 to 48.0 mV, on the pending list.
+     - rows ``ota1_cm_error`` and ``ota2_cm_error`` (25 mV) at every corner.
    * - W5
      - The landing CI took 5413 s of 7200 s before the model and the decimator's flow, and the sine
        alone ran 51 minutes with the other runs beside it.
@@ -297,3 +307,14 @@ reference of OTA1 (W4) come with the model and are on the pending list.
      - ``make typ``, ``corners``, ``crossed``, ``mismatch`` and ``bits`` depend on the drawn GDS
        files, which are built from ``layout/core.tcl`` when missing or older.
      - ``tests/test_make.py`` dry-runs those rules on a copy of the tracked files.
+   * - W7
+     - The OTA1 sinks set the in-band 1/f noise: 19.7 uVrms across Cs1 from 1 Hz to 4 kHz at tt,
+       85 C, more than the thermal 14.0 uVrms, which takes the expected SNDR from about 86 to
+       about 85 dB.
+     - serious
+     - The noise bench prints the 1/f noise in band, over the SNDR record's band, its density and
+       its corner frequency. The model carries the 1/f term of the first integrator and prints the
+       peak SNDR with and without it. The load resize of W3 lowered the model's 1/f density at tt
+       from 7.23 to 3.90 uV/sqrt(Hz).
+     - ``noise`` (stretch row ``noise_flicker_stretch``); ``model`` (row ``sndr_peak`` with the
+       1/f term); fault ``sinks_short``.
