@@ -90,7 +90,7 @@ Run I
 
 The clean-clone ``bash .ci/run`` of commit 2a0a809 (run I, empty HOME), the first with the
 real-number model, the OTA1 load resize and the fault on the model's row, started at 17:36 and
-ended at END_TIME, with up to three other simulations beside it for its first 60 minutes (the
+ended at 19:54 (138 minutes, 147 passed, 1 failed, faults 3 of 3 caught in 1170 s), with up to three other simulations beside it for its first 60 minutes (the
 model bench with its full parameter set at tt and ff_cold and ``make sndr``). Its spec check ran
 from 17:38 to about 19:34 and printed 51828 s of CPU (``python3 -m measure.budget``), with 25355 s
 for the twelve DC runs (2281 s the longest, ff_cold), 8306 s for the 30 offset samples, 4685 s for

@@ -93,7 +93,7 @@ scripts under `FLOW_HOME` with the sky130hd libraries for its flow.
     make check    # the measurement tests, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what is missing and runs `make check`, which fails on a failed test or on SIGNOFF
-FAIL. On 8 cores `make check` took CI_TIME (run I, with other runs beside it for its first 60 minutes). `make typ` was not timed alone: its sine
+FAIL. On 8 cores `make check` took 138 minutes in run I, with up to three other simulations beside it for its first hour, and ended red on three rows now pending. `make typ` was not timed alone: its sine
 took 2474 s of CPU in run E with seven other runs beside it, so allow about 40 minutes.
 Every rule that simulates the drawn core draws it first (`make layout`) when its GDS files are
 missing or older than `layout/core.tcl`.
