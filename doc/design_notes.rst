@@ -1064,7 +1064,7 @@ OTA1 common-mode phase margin (loop1)                   93.0 deg  92.4 deg  92.4
 OTA1 tail margin (loop1)                                137 mV    179 mV    136 mV    121 mV    50 mV min
 OTA2 output common-mode error (loop2)                   43.1 mV   39.0 mV   45.3 mV   48.0 mV   none yet
 OTA1 gain at x1 = +/-0.6 V (ota1_swing, first drawing)  79.3 dB   73.5 dB   80.6 dB   80.8 dB   66 dB min
-Sampled-charge nonlinearity (linearity)                 4.85 uV   5.54 uV   5.52 uV   not run   30 uV max
+Sampled-charge nonlinearity (linearity)                 4.85 uV   5.54 uV   5.52 uV   6.71 uV   30 uV max
 Settling residual (settling)                            0.0002 %  0.0019 %  not run   not run   0.05 % max
 Lowest summing node (settling)                          0.066 V   -0.036 V  not run   not run   -0.25 V min
 Settling residual on the swing (settling_swing)         0.0006 %  0.0021 %  not run   not run   0.05 % max
@@ -1079,9 +1079,9 @@ keeps ``vbn`` as its CMFB reference and reads the error that OTA1 had. On the sc
 0.00012 % at tt, ss_hot and ss_cold.
 
 The start-up, power and noise benches have not been run on the resized cell, nor the settling
-benches at ss_cold and ff_cold and the linearity bench at ff_cold. One start-up run on the first
-drawing at ss_hot read 3.3 mV for OTA1 and 16.3 mV for OTA2 against 50 mV. The load references
-draw about 12 uA more from the supply.
+benches at ss_cold and ff_cold. One start-up run on the first drawing at ss_hot read 3.3 mV for
+OTA1 and 16.3 mV for OTA2 against 50 mV. The load references draw about 12 uA more from the
+supply.
 
 Stretch row
 ~~~~~~~~~~~
